@@ -1,0 +1,37 @@
+from volbias.bench import UNTRIMMED, corner, run_folder
+from volbias.macro import Macro, deck, error_pct
+from volbias.measure import emit, window_mean
+from volbias.ngspice import Session
+from volbias.trim import trim
+
+LOAD_AT = 1e-3
+STOP = 3e-3
+WINDOW = 0.5e-3
+
+conditions = corner()
+vdd = conditions["vdd"]
+with Session(run_folder()) as session:
+    # trim at the corner's own supply and temperature
+    macro = Macro(session, conditions)
+    result = trim(macro.read)
+    untrimmed = dict(result.visited)[UNTRIMMED]
+
+    # power up from the ramp with the bus at zero, then load the trim code with 1 ns edges
+    count = f"pwl(0 {UNTRIMMED} {LOAD_AT} {UNTRIMMED} {LOAD_AT + 1e-9} {result.count})"
+    session.load(deck(conditions, f"vdd vdd 0 pwl(0 0 10u {vdd})", count=count))
+    session.command("save i(vout1) i(vout2) i(vout3) i(vout4)")
+    session.command(f"tran 1u {STOP}")
+    time = session.vector("time")
+    outputs = [-session.vector(f"i(vout{k})") for k in range(1, 5)]
+
+started = window_mean(time, outputs[0], LOAD_AT - 0.3e-3, LOAD_AT)
+if abs(started / untrimmed - 1) > 0.01:
+    raise SystemExit(
+        f"after the ramp output 1 reads {started:.5g} A, against {untrimmed:.5g} A at the untrimmed "
+        "operating point, so the macro did not start into its running state"
+    )
+
+for output in outputs:
+    emit("error_pct", error_pct(window_mean(time, output, STOP - WINDOW, STOP)))
+emit("count", result.count)
+emit("untrimmed_error_pct", error_pct(untrimmed))

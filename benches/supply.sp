@@ -1,0 +1,19 @@
+volbias supply current over an idle window after a 10 us ramp, trim bus at zero
+.include benches/fixture.spice
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+
+.control
+save i(vdd) i(vss) i(vout1) i(vout2) i(vout3) i(vout4)
+tran 1u 2m
+set wr_singlescale
+set wr_vecnames
+let idd = -i(vdd)
+let iss = i(vss)
+let iout1 = -i(vout1)
+let iout2 = -i(vout2)
+let iout3 = -i(vout3)
+let iout4 = -i(vout4)
+wrdata supply.txt idd iss iout1 iout2 iout3 iout4
+.endc
+.end

@@ -1,0 +1,329 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from volbias.measure import (
+    drift_pct,
+    emit,
+    mismatch_pct,
+    noise_pct,
+    read_table,
+    settling,
+    spare_codes,
+    steps_pct,
+    supply_current,
+    window_mean,
+    worst,
+)
+
+CASES = Path(__file__).parent / "cases"
+TAU = 50e-6
+TIME = np.linspace(0, 2e-3, 4001)
+
+
+# settling
+
+def test_first_order_rise():
+    value = 20e-9 * (1 - np.exp(-TIME / TAU))
+    settle, final, slope = settling(TIME, value)
+    assert settle == pytest.approx(TAU * math.log(1 / 0.05), rel=1e-3)
+    assert final == pytest.approx(20e-9, rel=1e-9)
+    assert abs(slope) < 1e-6
+
+
+def test_first_order_fall():
+    value = 1 + np.exp(-TIME / TAU)
+    settle, final, _ = settling(TIME, value)
+    assert settle == pytest.approx(TAU * math.log(1 / 0.05), rel=1e-3)
+    assert final == pytest.approx(1, rel=1e-9)
+
+
+def test_delayed_step():
+    delay = 0.3e-3
+    value = np.where(TIME < delay, 0, 1 - np.exp(-(TIME - delay) / TAU))
+    assert settling(TIME, value)[0] == pytest.approx(delay + TAU * math.log(20), rel=1e-3)
+
+
+def test_dip_after_early_pass_through_band():
+    delay = 0.3e-3
+    value = np.where(TIME < delay, 1, 1 - np.exp(-(TIME - delay) / TAU))
+    assert settling(TIME, value)[0] == pytest.approx(delay + TAU * math.log(20), rel=1e-3)
+
+
+def test_drooping_tail():
+    rate = 10.0
+
+    def wave(t):
+        return 1 - np.exp(-t / TAU) - rate * t
+
+    settle, final, slope = settling(TIME, wave(TIME))
+    window = 0.5e-3
+    start = TIME[-1] - window
+    expected_final = 1 - rate * (start + TIME[-1]) / 2
+    assert final == pytest.approx(expected_final, rel=1e-6)
+    assert settle == pytest.approx(brentq(lambda t: wave(t) - 0.95 * expected_final, 0, 1e-3), rel=1e-3)
+    naive = brentq(lambda t: wave(t) - 0.95 * wave(TIME[-1]), 0, 1e-3)
+    assert settle > naive * 1.005
+    assert slope == pytest.approx(-100 * rate / expected_final * 1e-3, rel=1e-3)
+
+
+def test_rising_tail_slope():
+    value = 1 - np.exp(-TIME / TAU) + 10.0 * TIME
+    _, final, slope = settling(TIME, value)
+    assert slope == pytest.approx(100 * 10.0 / final * 1e-3, rel=1e-3)
+
+
+def test_last_sample_outside_band():
+    value = 1 - np.exp(-TIME / TAU)
+    value[-1] = 1.2
+    assert settling(TIME, value)[0] == math.inf
+
+
+@pytest.mark.parametrize(
+    "time, value",
+    [
+        ([], []),
+        (TIME, TIME[:-1]),
+        (TIME, np.where(TIME > 1e-3, np.nan, 1.0)),
+        (TIME[::-1], np.ones_like(TIME)),
+        (TIME[:100], np.ones(100)),
+        (TIME, np.zeros_like(TIME)),
+    ],
+)
+def test_settling_rejects(time, value):
+    with pytest.raises(ValueError):
+        settling(time, value)
+
+
+# window mean
+
+def test_window_mean_ramp():
+    time = np.array([0, 1, 3, 10.0])
+    assert window_mean(time, time, 2, 6) == pytest.approx(4)
+
+
+def test_window_mean_weights_time():
+    time = np.array([0, 1, 2, 10.0])
+    assert window_mean(time, [0, 0, 1, 1], 0, 10) == pytest.approx(0.85)
+
+
+@pytest.mark.parametrize("start, stop", [(-1, 5), (5, 11), (6, 2)])
+def test_window_outside_record(start, stop):
+    with pytest.raises(ValueError):
+        window_mean([0, 10], [1, 1], start, stop)
+
+
+# trim codes
+
+def test_steps_signed():
+    steps = steps_pct([1.0, 1.02, 1.0, 1.03])
+    assert steps == pytest.approx([2.0, -100 * 0.02 / 1.02, 3.0])
+    assert steps[1] < 0
+
+
+@pytest.mark.parametrize("currents", [[], [1.0], [1.0, 0.0], [1.0, -1.0], [1.0, math.nan]])
+def test_steps_rejects(currents):
+    with pytest.raises(ValueError):
+        steps_pct(currents)
+
+
+RAMP = 20e-9 * 1.017 ** (np.arange(64) - 36)
+
+
+def test_spare_codes_centre():
+    assert spare_codes(RAMP) == 27
+
+
+def test_spare_codes_near_each_end():
+    assert spare_codes(RAMP, target=RAMP[3] * 1.001) == 3
+    assert spare_codes(RAMP, target=RAMP[61] * 0.999) == 2
+    assert spare_codes(RAMP, target=RAMP[0]) == 0
+
+
+def test_spare_codes_outside_each_end():
+    assert spare_codes(RAMP, target=RAMP[0] / 1.017**2.5) == -3
+    assert spare_codes(RAMP, target=RAMP[-1] * 1.017**1.2) == -2
+
+
+def test_spare_codes_geometric_mean_step():
+    assert spare_codes([1.0, 1.0, 4.0], target=0.2) == -3
+
+
+@pytest.mark.parametrize("currents", [[], [1e-8], [2e-8, 1e-8, 0.5e-8], [1e-8, math.inf]])
+def test_spare_codes_rejects(currents):
+    with pytest.raises(ValueError):
+        spare_codes(currents, target=40e-9)
+
+
+# drift and mismatch
+
+def test_drift_and_worst_both_orders():
+    assert drift_pct([20.2e-9, 19.8e-9], 20e-9) == pytest.approx([1.0, -1.0])
+    assert worst(drift_pct([20.2e-9, 19.8e-9], 20e-9)) == pytest.approx((-1.0, 1.0))
+    assert worst(drift_pct([19.8e-9, 20.2e-9], 20e-9)) == pytest.approx((-1.0, 1.0))
+
+
+@pytest.mark.parametrize("currents, reference", [([], 20e-9), ([math.nan], 20e-9), ([20e-9], 0), ([20e-9], -20e-9)])
+def test_drift_rejects(currents, reference):
+    with pytest.raises(ValueError):
+        drift_pct(currents, reference)
+
+
+def test_worst_rejects():
+    with pytest.raises(ValueError):
+        worst([])
+    with pytest.raises(ValueError):
+        worst([1.0, math.nan])
+
+
+def test_mismatch():
+    assert mismatch_pct(20e-9, 20.2e-9) == pytest.approx(1.0)
+    assert mismatch_pct(20.2e-9, 20e-9) == pytest.approx(100 * (20 / 20.2 - 1))
+    assert mismatch_pct([20e-9, 20e-9], [19.9e-9, 20.1e-9]) == pytest.approx([-0.5, 0.5])
+
+
+@pytest.mark.parametrize("out1, out", [([], []), ([20e-9, 20e-9], [20e-9]), (math.nan, 20e-9), (0.0, 20e-9)])
+def test_mismatch_rejects(out1, out):
+    with pytest.raises(ValueError):
+        mismatch_pct(out1, out)
+
+
+# supply current
+
+OUTPUTS = [20e-9, 20.1e-9, 19.9e-9, 20e-9]
+
+
+def test_supply_current_balanced():
+    assert supply_current(98e-9, 178e-9, OUTPUTS) == pytest.approx(98e-9)
+    assert supply_current(98e-9, 178.4e-9, OUTPUTS) == pytest.approx(98e-9)
+
+
+def test_outputs_counted_in_vdd():
+    with pytest.raises(ValueError):
+        supply_current(178e-9, 178e-9, OUTPUTS)
+
+
+@pytest.mark.parametrize(
+    "idd, iss, outputs",
+    [
+        (-98e-9, 178e-9, OUTPUTS),
+        (98e-9, -178e-9, OUTPUTS),
+        (98e-9, 178e-9, [-current for current in OUTPUTS]),
+        (98e-9, 181e-9, OUTPUTS),
+        (98e-9, 158e-9, OUTPUTS[:3]),
+        (math.nan, 178e-9, OUTPUTS),
+    ],
+)
+def test_supply_current_rejects(idd, iss, outputs):
+    with pytest.raises(ValueError):
+        supply_current(idd, iss, outputs)
+
+
+# noise
+
+GRID = np.logspace(-0.5, 4.5, 11)
+
+
+def test_white_noise():
+    density = np.full(GRID.size, 1e-13)
+    expected = 100 * 1e-13 * math.sqrt(10e3 - 1) / 20e-9
+    assert noise_pct(GRID, density, 20e-9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_noise_is_exact_on_a_coarse_grid():
+    density = 1e-11 / np.sqrt(GRID)
+    expected = 100 * 1e-11 * math.sqrt(math.log(10e3 / 1.0)) / 20e-9
+    assert noise_pct(GRID, density, 20e-9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_scales():
+    density = 1e-11 / np.sqrt(GRID) + 1e-13
+    once = noise_pct(GRID, density, 20e-9)
+    assert noise_pct(GRID, 2 * density, 20e-9) == pytest.approx(2 * once)
+    assert noise_pct(GRID, density, 10e-9) == pytest.approx(2 * once)
+    white = np.full(GRID.size, 1e-13)
+    assert noise_pct(GRID, white, 20e-9, f_high=4e3 + 1) == pytest.approx(0.5 * noise_pct(GRID, white, 20e-9, f_high=16e3 + 1))
+
+
+def test_noise_edges_rounded_by_ngspice():
+    grid = np.array([1.0, 10.0, 100.0, 1e3, 1e4 * (1 - 1e-12)])
+    assert noise_pct(grid, np.full(5, 1e-13), 20e-9) == pytest.approx(100 * 1e-13 * math.sqrt(9999) / 20e-9)
+
+
+@pytest.mark.parametrize(
+    "frequency, density, current",
+    [
+        (np.logspace(1, 5, 9), np.full(9, 1e-13), 20e-9),
+        (np.logspace(-1, 3.5, 10), np.full(10, 1e-13), 20e-9),
+        (GRID, np.full(GRID.size, 0.0), 20e-9),
+        (GRID, np.full(GRID.size - 1, 1e-13), 20e-9),
+        (GRID, np.full(GRID.size, 1e-13), 0.0),
+        ([], [], 20e-9),
+    ],
+)
+def test_noise_rejects(frequency, density, current):
+    with pytest.raises(ValueError):
+        noise_pct(frequency, density, current)
+
+
+# tables written by ngspice
+
+def test_read_transient_table():
+    table = read_table(CASES / "wrdata_rc_step.txt")
+    assert list(table) == ["time", "v(out)", "i(v1)"]
+    assert table["time"].size == 11
+    assert table["v(out)"] == pytest.approx(1 - np.exp(-(table["time"] - 0.5e-9) / 1e-6), abs=1e-3)
+    assert table["i(v1)"][1:] == pytest.approx(-(1 - table["v(out)"][1:]) / 1e3, rel=1e-6)
+
+
+def test_read_complex_table():
+    table = read_table(CASES / "wrdata_rc_ac.txt")
+    response = 1 / (1 + 2j * math.pi * table["frequency"] * 1e-6)
+    assert table["v(out)"] == pytest.approx(response, rel=1e-6)
+
+
+def test_read_requested_names():
+    table = read_table(CASES / "wrdata_rc_step.txt", names=["v(out)"])
+    assert list(table) == ["v(out)"]
+    with pytest.raises(ValueError):
+        read_table(CASES / "wrdata_rc_step.txt", names=["v(out)", "v(in)"])
+
+
+@pytest.mark.parametrize("name", ["wrdata_empty.txt", "wrdata_header_only.txt", "wrdata_ragged.txt", "wrdata_garbled.txt"])
+def test_read_rejects(name):
+    with pytest.raises(ValueError):
+        read_table(CASES / name)
+
+
+def test_read_missing_file():
+    with pytest.raises(FileNotFoundError):
+        read_table(CASES / "wrdata_absent.txt")
+
+
+def test_stored_tables_match_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the path"
+    shutil.copy(CASES / "wrdata_rc.sp", tmp_path)
+    subprocess.run([ngspice, "-b", "wrdata_rc.sp"], cwd=tmp_path, check=True, capture_output=True)
+    for name in ["wrdata_rc_step.txt", "wrdata_rc_ac.txt"]:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text()
+
+
+# figures
+
+def test_emit(capsys):
+    emit("settle_us", 123.456789e-6, 1e6)
+    emit("error_pct", -0.5)
+    assert capsys.readouterr().out == "settle_us = 123.457\nerror_pct = -0.5\n"
+
+
+@pytest.mark.parametrize("name, value", [("error_pct", math.nan), ("error_pct", math.inf), ("settle time", 1.0), ("", 1.0)])
+def test_emit_rejects(capsys, name, value):
+    with pytest.raises(ValueError):
+        emit(name, value)
+    assert capsys.readouterr().out == ""

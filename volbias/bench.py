@@ -1,0 +1,55 @@
+import os
+from pathlib import Path
+
+TARGET = 20e-9
+UNTRIMMED = 36
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set: benches run under signoff")
+    path = Path(folder)
+    if not path.is_dir():
+        raise SystemExit(f"run folder {path} does not exist")
+    return path
+
+
+def corner():
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{', '.join(missing)} not set: benches run under signoff")
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+    }
+
+
+def supply_voltage():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise SystemExit("SIGNOFF_VDD is not set: benches run under signoff")
+    return float(value)
+
+
+def bus_code(count):
+    if not 0 <= count <= 63:
+        raise ValueError(f"count {count} outside 0 to 63")
+    return count ^ UNTRIMMED
+
+
+def bus_levels(count, vdd):
+    code = bus_code(count)
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(6)]
+
+
+def running(output, kickb, vdd):
+    # an operating point can land on the zero-current state of the self-biased core
+    if not 0.25 * TARGET < output < 4 * TARGET:
+        raise SystemExit(f"output 1 is {output:.4g} A, so the operating point is not the running state")
+    if kickb < 0.9 * vdd:
+        raise SystemExit(f"kickb is {kickb:.3g} V against {vdd:.3g} V, so the start-up circuit is still injecting")

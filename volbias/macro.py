@@ -1,0 +1,81 @@
+import re
+from pathlib import Path
+
+from volbias.bench import TARGET, UNTRIMMED, running
+from volbias.ngspice import NgspiceError, Session
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "fixture.spice"
+COUNT_SOURCE = "vcount count 0 {count}"
+
+
+def deck(corner, supply, count=UNTRIMMED, nodeset=""):
+    fixture = FIXTURE.read_text()
+    if COUNT_SOURCE not in fixture:
+        raise NgspiceError(f"{FIXTURE} has no line '{COUNT_SOURCE}'")
+    return "\n".join([
+        f"volbias at {corner['name']}",
+        corner["header"],
+        corner["netlist"],
+        fixture.replace(COUNT_SOURCE, f"vcount count 0 {count}"),
+        supply,
+        nodeset,
+        ".end",
+    ])
+
+
+class Macro:
+    """The whole macro in one ngspice process, read at operating points."""
+
+    def __init__(self, session, corner):
+        self.session = session
+        self.corner = corner
+        self.vdd = corner["vdd"]
+        self.session.command(f"setcs sourcepath = ( {ROOT} )")
+
+        # the first operating point needs gmin stepping; seeded with it, later ones converge directly
+        self.session.load(deck(corner, f"vdd vdd 0 {self.vdd}"))
+        self._op()
+        self.session.load(deck(corner, f"vdd vdd 0 {self.vdd}", nodeset=self._nodeset()))
+        self.count = UNTRIMMED
+
+    def _nodeset(self):
+        values = []
+        for name in self.session.names():
+            if re.fullmatch(r"[\w.]+", name) and name not in ("0", "count"):
+                values.append(f"v({name})={self.session.vector(name)[0]:.6g}")
+        if not values:
+            raise NgspiceError("the operating point has no node voltages")
+        return ".nodeset " + "\n+ ".join(values)
+
+    def _op(self):
+        self.session.op()
+        if self.session.used_transient_op:
+            raise NgspiceError("the operating point fell back to a transient one")
+        outputs = [-self.session.vector(f"i(vout{k})")[0] for k in range(1, 5)]
+        running(outputs[0], self.session.vector("xdut.xstartup.kickb")[0], self.vdd)
+        return outputs
+
+    def set(self, count=None, vdd=None, temp=None, hold=None):
+        if count is not None:
+            self.session.alter("vcount", count)
+            self.count = count
+        if vdd is not None:
+            self.session.alter("vdd", vdd)
+            self.vdd = vdd
+        if temp is not None:
+            self.session.command(f"option temp={temp}")
+        if hold is not None:
+            for k in range(1, 5):
+                self.session.alter(f"vout{k}", hold)
+
+    def outputs(self, **conditions):
+        self.set(**conditions)
+        return self._op()
+
+    def read(self, count):
+        return self.outputs(count=count)[0]
+
+
+def error_pct(current):
+    return 100 * (current / TARGET - 1)
