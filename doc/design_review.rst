@@ -1,0 +1,146 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work, and each finding below carries the fault
+with its failing case, its severity, the fix taken and the test or run of this project
+that covers it. Rows that need the error model, the decoder flow or the core layout name
+what is still pending. The pending items are also listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The current law ignored the body effect. M2's source counts at full weight, so
+       I R = UT ln 8 and not n UT ln 8.
+     - R(36) of 3.3 Mohm gives 16 to 18 nA at tt, and slow_cold runs out of counts.
+     - high
+     - The string is sized from v(rtop) read at a tt operating point of the core
+       (58 mV, 2.26 UT, at count 36). R(36) is about 2.9 Mohm and the base 1.83 Mohm.
+     - codes bench at slow_cold and fast_hot (rows untrimmed, untrimmed_mismatch),
+       function bench at every corner. The comparison with the model
+       (model_agreement) is pending with the model.
+   * - 2
+     - Gate tunnelling current of the switches that are on flows through the string.
+     - With bypassed units next to M2's source, trimmed_output moves +6% and -11%.
+     - medium
+     - The string runs vss, unit 1 to unit 63, base, M2 source, so the switches that
+       are on sit at ground and their gate current returns through other switches
+       that are on.
+     - trim bench across 1.1 to 1.3 V (trimmed_output), codes bench at fast_hot.
+   * - 3
+     - The supply bench subtracted output currents that never pass through vdd.
+     - 95 nA less 80 nA reports 15 nA, and a block drawing 225 nA would pass.
+     - medium
+     - supply.idd_na is the vdd current over an idle window. The post checks that the
+       vss current equals the vdd current plus the four outputs and fails if not.
+     - supply bench, and the pytest cases of ``supply_current`` with the wrong
+       subtraction and with sign errors.
+   * - 4
+     - Start-up was budgeted only at count 36 and relied on a register reset to 36.
+     - Count 0 at slow_cold starts in about 1.1 ms.
+     - medium
+     - The decoder maps bus value b to count b XOR 36, so a register reset to zero is
+       the untrimmed count.
+     - startup bench with the bus at zero at every corner, decoder bench (row
+       decoder_reset expects t1 to t36 high). The count-0 start-up at slow_cold is part
+       of the crossing runs, which are pending.
+   * - 5
+     - Diode-connected weak-inversion devices leave saturation at fast_hot.
+     - M1 at 110 mV of VDS loses 2.7%, the bank reference 2.1% more than its sinks.
+     - low
+     - M1's diode is closed through a two-VGS follower, so M1 and M2 keep 0.17 to
+       0.24 V of VDS with their gates at 70 to 170 mV. The bank reference is cascoded
+       to the sinks' VDS.
+     - codes bench at fast_hot with 30 seeds (untrimmed_mismatch), function bench.
+   * - 6
+     - A fixed half-step threshold can oscillate, and nothing stopped the search at the
+       ends.
+     - A 1.85% step with the target at its middle never meets 0.85%.
+     - low
+     - volbias/trim.py steps until the error changes sign, keeps the better of the last
+       two counts and stops at count 0 or 63.
+     - pytest of volbias/trim.py with a 1.9% step straddling the target from both
+       sides, trim bench with 30 seeds at every corner (trimmed_output_mismatch). Model
+       yield is pending with the model.
+   * - 7
+     - The start-up detector must release with vbn below VT0.
+     - A detector comparing vbn with a threshold keeps injecting into a running core.
+     - low
+     - The kick is held low by a capacitor through the ramp and released by a PMOS
+       copy of the core's mirror current. No level of vbn is judged, and no branch
+       draws static current once the kick is high.
+     - startup bench at every corner (startup_quiet).
+   * - 8
+     - The CI time closed only on 8 cores, and the trim bench repeated the codes sweep.
+     - About 4,800 operating points at 1.2 s each.
+     - medium
+     - The trim bench reads only the counts the procedure visits, in one ngspice
+       process. The codes sweep runs as one DC transfer curve.
+     - CPU time per bench from the sign-off run, in the CPU time record.
+   * - 9
+     - Gate current of the bypass switches, measured at 33 pA at tt and up to 289 pA at
+       fast_hot.
+     - With the string order open, steps at counts 1 to 7 fell below 0.5% at
+       fast_hot.
+     - high
+     - String order of finding 2. Switches are 1.5/0.13 for under 550 ohm at slow_cold
+       with the least gate area.
+     - codes bench at fast_hot (trim_step), trim and drift benches.
+   * - 10
+     - The untrimmed spread of a simple core is wider than the trim range.
+     - 2.7 to 4.9 between fast_hot and slow_cold in test cores, against 2.48.
+     - high
+     - M1 and M2 in weak inversion at matched VDS (level-shifted diode, M2 cascode of
+       eight fingers of M1's). The NMOS cascode bias comes from a replica stack fed
+       by the core's own current, so it does not follow vdd.
+     - codes bench at slow_cold and fast_hot (untrimmed, untrimmed_mismatch).
+   * - 11
+     - A weak-inversion bank reference is out of saturation and copies 1.3 to 2.7
+       times.
+     - 600 um2 diode at 20 nA sits at 14 to 90 mV.
+     - high
+     - Reference and sinks are 2.5/140 near an inversion coefficient of 1 to 1.5,
+       with the reference cascoded to the sinks' VDS.
+     - function and drift benches, mismatch bench.
+   * - 12
+     - The drift budget was optimistic when M1 leaves saturation hot.
+     - A test core drifted +29 to +36% at 70 C.
+     - medium
+     - As finding 10.
+     - drift bench at every corner.
+   * - 13
+     - The start-up injector cannot be a single NMOS.
+     - One NMOS at 0 V gate leaks 0.29 nA at fast_hot.
+     - medium
+     - Both injectors are PMOS. In this kit even a stacked NMOS pair leaked 1.3 nA at
+       fast_hot.
+     - startup bench at fast_hot (startup_quiet).
+   * - 14
+     - Mismatch samples at tt alone miss the binding case.
+     - The target sits about four counts from the nearer end at slow_cold and
+       fast_hot.
+     - medium
+     - The locked rows untrimmed_mismatch and trimmed_output_mismatch run 30 seeds at
+       every corner.
+     - codes and trim benches with samples at every corner.
+   * - 15
+     - A final value taken from the same transient can hide slow settling.
+     - A slow tail never shows in the settling time.
+     - low
+     - The start-up transient runs to 3 ms, the final value is the mean over the last
+       0.5 ms, and the slope there is printed beside the settling time.
+     - startup bench, and the pytest case of ``settling`` with a slow tail.
+   * - 16
+     - Decoder slack means nothing without stated constraints, and the output
+       compliance sub-budget is tight.
+     - A cascode of L 1 to 2 um moved the output 0.52 to 0.79%.
+     - low
+     - Bank cascodes of L 8 um. The decoder's constraints come with its flow.
+     - trim bench at 0.3 V and vdd - 0.3 V. The flow is pending.
