@@ -12,11 +12,13 @@ sim: setup decoder
 	signoff sim signoff/volbias.toml supply --corner tt
 
 signoff: setup decoder
-	@for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
-		signoff run $$config || exit 1; \
-	done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
 
 pytest: setup
 	$(PYTHON) -m pytest -q

@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and each finding below carries the fault
-with its failing case, its severity, the fix taken and the test or run of this project
+The design review of the plan found the faults below before any design work. Each row
+gives the failing case, the severity, the fix taken and the test or run of this project
 that covers it. Rows that need the error model, the decoder flow or the core layout name
 what is still pending. The pending items are also listed in signoff/pending.
 
