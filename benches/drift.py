@@ -1,18 +1,14 @@
 from volbias.bench import corner, run_folder
-from volbias.macro import Macro
+from volbias.macro import production_trim
 from volbias.measure import drift_pct, emit
 from volbias.ngspice import Session
-from volbias.trim import trim
 
 TEMPERATURES = (0, 27, 70)
 SUPPLIES = (1.1, 1.2, 1.3)
 
-conditions = corner()
 with Session(run_folder()) as session:
-    macro = Macro(session, {**conditions, "vdd": 1.2})
-    macro.set(temp=27)
-    result = trim(macro.read)
-    reference = macro.outputs(count=result.count)[0]
+    macro, result = production_trim(session, corner())
+    reference = macro.outputs()[0]
 
     readings = []
     for temp in TEMPERATURES:

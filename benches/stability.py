@@ -1,11 +1,10 @@
 import numpy as np
 
-from volbias.bench import run_folder, running
+from volbias.bench import operating_point, run_folder
 from volbias.measure import emit, read_table
 
 folder = run_folder()
-point = {name: float(values[0]) for name, values in read_table(folder / "stability_op.txt", ["iout1", "kickb", "supply"]).items()}
-running(point["iout1"], point["kickb"], point["supply"])
+operating_point(folder / "stability_op.txt")
 
 # a loop near instability shows as a rise of the closed-loop response above its low-frequency value
 table = read_table(folder / "stability.txt", ["frequency", "drain", "gate", "output"])

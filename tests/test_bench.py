@@ -95,3 +95,24 @@ def test_error_pct():
     assert macro.error_pct(20e-9) == pytest.approx(0)
     assert macro.error_pct(20.6e-9) == pytest.approx(3)
     assert macro.error_pct(10e-9) == pytest.approx(-50)
+
+
+def write_point(path, rows):
+    path.write_text(" iout1 kickb supply extra\n" + "".join(f" {row}\n" for row in rows))
+    return path
+
+
+def test_operating_point_reads_one_running_row(tmp_path):
+    point = bench.operating_point(write_point(tmp_path / "op.txt", ["2e-08 1.2 1.2 7"]), ["extra"])
+    assert point == {"iout1": 2e-08, "kickb": 1.2, "supply": 1.2, "extra": 7.0}
+
+
+@pytest.mark.parametrize("rows", [["2e-08 1.2 1.2 7", "2e-08 1.2 1.2 7"], ["1e-12 1.2 1.2 7"], ["2e-08 0.1 1.2 7"]])
+def test_operating_point_refuses_rows_or_stalled_core(tmp_path, rows):
+    with pytest.raises(SystemExit):
+        bench.operating_point(write_point(tmp_path / "op.txt", rows))
+
+
+def test_operating_point_without_a_column_raises(tmp_path):
+    with pytest.raises(ValueError):
+        bench.operating_point(write_point(tmp_path / "op.txt", ["2e-08 1.2 1.2 7"]), ["iout2"])

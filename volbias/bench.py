@@ -1,6 +1,8 @@
 import os
 from pathlib import Path
 
+from volbias.measure import read_table
+
 TARGET = 20e-9
 UNTRIMMED = 36
 
@@ -53,3 +55,13 @@ def running(output, kickb, vdd):
         raise SystemExit(f"output 1 is {output:.4g} A, so the operating point is not the running state")
     if kickb < 0.9 * vdd:
         raise SystemExit(f"kickb is {kickb:.3g} V against {vdd:.3g} V, so the start-up circuit is still injecting")
+
+
+def operating_point(path, names=()):
+    names = ["iout1", "kickb", "supply", *names]
+    table = read_table(path, names)
+    if len(table["iout1"]) != 1:
+        raise SystemExit(f"{path} holds {len(table['iout1'])} rows, not one operating point")
+    point = {name: float(values[0].real) for name, values in table.items()}
+    running(point["iout1"], point["kickb"], point["supply"])
+    return point

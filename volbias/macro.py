@@ -2,7 +2,8 @@ import re
 from pathlib import Path
 
 from volbias.bench import TARGET, UNTRIMMED, running
-from volbias.ngspice import NgspiceError, Session
+from volbias.ngspice import NgspiceError
+from volbias.trim import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
@@ -75,6 +76,15 @@ class Macro:
 
     def read(self, count):
         return self.outputs(count=count)[0]
+
+
+def production_trim(session, conditions):
+    """Trim at 1.2 V and 27 C with output 1 read at vdd/2, and leave the kept count set."""
+    macro = Macro(session, {**conditions, "vdd": 1.2})
+    macro.set(temp=27)
+    result = trim(macro.read)
+    macro.set(count=result.count)
+    return macro, result
 
 
 def error_pct(current):
