@@ -31,14 +31,23 @@ class Macro:
     def __init__(self, session, corner):
         self.session = session
         self.corner = corner
-        self.vdd = corner["vdd"]
+        self.state = {"count": UNTRIMMED, "vdd": corner["vdd"], "temp": None, "hold": corner["vdd"] / 2}
         self.session.command(f"setcs sourcepath = ( {ROOT} )")
-
-        # the first operating point needs gmin stepping; seeded with it, later ones converge directly
-        self.session.load(deck(corner, f"vdd vdd 0 {self.vdd}"))
+        self._load()
         self._op()
-        self.session.load(deck(corner, f"vdd vdd 0 {self.vdd}", nodeset=self._nodeset()))
-        self.count = UNTRIMMED
+        self._load(self._nodeset())
+
+    @property
+    def count(self):
+        return self.state["count"]
+
+    def _load(self, nodeset=""):
+        supply = f"vdd vdd 0 {self.state['vdd']}"
+        self.session.load(deck(self.corner, supply, count=self.state["count"], nodeset=nodeset))
+        if self.state["temp"] is not None:
+            self.session.command(f"option temp={self.state['temp']}")
+        for k in range(1, 5):
+            self.session.alter(f"vout{k}", self.state["hold"])
 
     def _nodeset(self):
         values = []
@@ -50,25 +59,32 @@ class Macro:
         return ".nodeset " + "\n+ ".join(values)
 
     def _op(self):
-        self.session.op()
+        lines = self.session.op()
         if self.session.used_transient_op:
             raise NgspiceError("the operating point fell back to a transient one")
         outputs = [-self.session.vector(f"i(vout{k})")[0] for k in range(1, 5)]
-        running(outputs[0], self.session.vector("xdut.xstartup.kickb")[0], self.vdd)
+        running(outputs[0], self.session.vector("xdut.xstartup.kickb")[0], self.state["vdd"])
+
+        # each operating point starts from the nodesets, and once it is far from them gmin
+        # stepping takes over (3 to 20 s), so the deck is reseeded with the new solution (3 s)
+        if any("gmin stepping" in line for line in lines):
+            self._load(self._nodeset())
         return outputs
 
     def set(self, count=None, vdd=None, temp=None, hold=None):
         if count is not None:
             self.session.alter("vcount", count)
-            self.count = count
+            self.state["count"] = count
         if vdd is not None:
             self.session.alter("vdd", vdd)
-            self.vdd = vdd
+            self.state["vdd"] = vdd
         if temp is not None:
             self.session.command(f"option temp={temp}")
+            self.state["temp"] = temp
         if hold is not None:
             for k in range(1, 5):
                 self.session.alter(f"vout{k}", hold)
+            self.state["hold"] = hold
 
     def outputs(self, **conditions):
         self.set(**conditions)

@@ -189,6 +189,7 @@ class Session:
 
         # the fallback converges on any state, including a stalled self-biased core
         self.used_transient_op = any("Transient op started" in line for line in lines)
+        return lines
 
     def vector(self, name):
         info = self._open_library().dll.ngGet_Vec_Info(name.encode())
