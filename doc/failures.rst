@@ -80,4 +80,11 @@ Every operating point of the whole macro started with gmin stepping and took abo
 3 s, so a 64-count sweep took 3.5 minutes. The codes bench now sweeps the count as a DC
 transfer curve, which starts each count from the last solution (45 s for 64 counts).
 The Python benches take one operating point, then reload the deck with its node
-voltages as nodesets, after which each reading converges directly.
+voltages as nodesets, after which each reading converges directly. Each operating point
+starts from the nodesets, so a trim that walks 15 or more counts away from them fell back
+to gmin stepping at every reading (92 s for one fast_hot trim). The deck is now reseeded
+with the latest solution whenever gmin stepping was needed, and the same trim takes 46 s.
+
+A signoff check on the core bench refused a change of 0.3 mV in the cascode bias against
+a 15 mV limit, as a figure that seemed to lack its unit's prefix. The figure is real, so
+the bench lists it under as_printed.

@@ -41,12 +41,43 @@ the better of the last two counts (volbias/trim.py).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), in the whole
+`signoff run signoff/volbias.toml` that `.ci/run` made on a clean clone of commit 37c5248,
+at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, wcs passives) and
+fast_hot (ff, 1.3 V, 70 C, bcs passives). The verdict of that run is SIGNOFF OPEN,
+with the model and the decoder flow pending. Ranges run from the least to the greatest
+value over the corners and seeds, and the last column names where the worst one fell.
+The tightest margin is the spare range at slow_cold under mismatch, which reaches the
+limit of 2 counts at one of the 30 seeds.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| function_typical | -3 to 3 % | +0.27 % | tt |
+| function | -3 to 3 % | -0.43 to +0.82 % | fast_hot |
+| trimmed_output | -3 to 3 % | -0.35 to +1.05 % | fast_hot, 27 C |
+| trimmed_output_mismatch | -3 to 3 % | -1.20 to +1.09 % | slow_cold seed 24, 27 C |
+| drift | -25 to 35 % | -14.5 to +26.8 % | slow_cold |
+| trim_step | 0.5 to 2 % | 1.69 to 1.71 % | tt |
+| trim_step_mismatch | 0.5 to 2 % | 1.59 to 1.84 % | tt seed 18 |
+| untrimmed | at least 2 counts | 5 | slow_cold |
+| untrimmed_mismatch | at least 2 counts | 2 | slow_cold seed 12 |
+| mismatch_out2 to mismatch_out4 | sigma at most 1 % | 0.69, 0.48, 0.63 % | tt, 30 seeds |
+| startup | at most 1000 us | 218 us | slow_cold |
+| startup_quiet | at most 0.2 nA | 0.0085 nA | fast_hot |
+| supply_current | at most 150 nA | 107.9 nA | tt |
+| noise (stretch) | at most 1 % | 0.116 % | slow_cold |
+| decoder_bench, decoder_reset | 0 | 0 failures, 0 unknown outputs | RTL and gate level |
+| model_agreement, yield | -3 to 3 %, at least 99 % | not built, pending |  |
+| decoder_setup, decoder_hold, decoder_routed | slack at least 0, no violations | not built, pending |  |
+| core_headroom (own row) | at least 0 mV over 4 UT + 50 mV | 77 mV | fast_hot |
+| core_vds_match (own row) | at most 15 mV | 12.1 mV | fast_hot |
+| core_cascode_bias (own row) | at most 15 mV over 1.1 to 1.3 V | 0.35 mV | fast_hot |
+| core_loop_peaking (own row) | at most 1 dB | 0 dB | every corner |
 
 ## Use
 
 The project needs the `signoff` command of this machine kind, which judges every row
-below at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+above at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
 On a fresh machine of this kind two commands do all the set-up:
