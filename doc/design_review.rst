@@ -3,8 +3,13 @@ Design review findings
 
 The design review of the plan found the faults below before any design work. Each row
 gives the failing case, the severity, the fix taken and the test or run of this project
-that covers it. Rows that need the error model, the decoder flow or the core layout name
-what is still pending. The pending items are also listed in signoff/pending.
+that covers it. Figures in the failing-case column are the design review's own, from
+hand calculation and the reviewers' test circuits, not from a design of this project.
+Figures in the fix column come from the schematic in the CI run of commit db24f08,
+except the leakage of the stacked NMOS injector, which comes from a run of the first
+start-up circuit noted in the design failures. Rows that need the error model, the
+decoder flow or the core layout name what is still pending. The pending items are also
+listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +27,7 @@ what is still pending. The pending items are also listed in signoff/pending.
      - R(36) of 3.3 Mohm gives 16 to 18 nA at tt, and slow_cold runs out of counts.
      - high
      - The string is sized from v(rtop) read at a tt operating point of the core
-       (58 mV, 2.26 UT, at count 36). R(36) is about 2.9 Mohm and the base 1.83 Mohm.
+       (58 mV, 2.26 UT, at count 36, from the core bench of the CI run of commit db24f08, schematic). R(36) is about 2.9 Mohm and the base 1.83 Mohm.
      - codes bench at slow_cold and fast_hot (rows untrimmed, untrimmed_mismatch),
        function bench at every corner. The comparison with the model
        (model_agreement) is pending with the model.
@@ -55,8 +60,8 @@ what is still pending. The pending items are also listed in signoff/pending.
      - Diode-connected weak-inversion devices leave saturation at fast_hot.
      - M1 at 110 mV of VDS loses 2.7%, the bank reference 2.1% more than its sinks.
      - low
-     - M1's diode is closed through a two-VGS follower, so M1 and M2 keep 0.17 to
-       0.24 V of VDS with their gates at 70 to 170 mV. The bank reference is cascoded
+     - M1's diode is closed through a two-VGS follower, so M1 and M2 keep 0.25 to
+       0.29 V of VDS with their gates at 70 to 170 mV (core bench). The bank reference is cascoded
        to the sinks' VDS.
      - codes bench at fast_hot with 30 seeds (untrimmed_mismatch), function bench.
    * - 6

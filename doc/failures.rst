@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built, with its cause and its fix.
-Figures come from scratch ngspice runs of the blocks at the three sign-off corners unless
-a bench is named.
+Every figure is from the schematic. Figures of the failing versions come from ngspice runs
+of those versions at the three sign-off corners, made outside the benches and not kept.
+Figures of the fixed design name their bench and come from the CI run of commit db24f08.
 
 Core steps above 2% and spread wider than the range
 ----------------------------------------------------
@@ -15,7 +16,7 @@ step came out between 2.08% and 2.58%, and the untrimmed current at fast_hot ove
 slow_cold was 3.17, wider than the 2.89 of the trim range.
 
 Fix: 4/10 units deep in weak inversion, with M1's diode closed through a follower from
-the cascode drain, so M1 and M2 keep about 0.2 V of VDS while their VGS is only 70 to
+the cascode drain, so M1 and M2 keep 0.25 to 0.29 V of VDS while their VGS is only 70 to
 170 mV. Steps are now 1.69% to 1.71% and the spread 2.44 (codes bench).
 
 One-finger cascode upset the VDS match of M1 and M2
@@ -64,7 +65,7 @@ Mirror bank matching
 Sinks and reference of 1.5/106 gave a 30-seed sigma of 0.83% to 0.89% for outputs 2 to
 4 against output 1, above the 0.8% aimed for. The sinks became 2.5/140, which also sit
 closer to an inversion coefficient of 1. Their gate leakage at fast_hot (0.46 nA for the
-five gates) now costs 1.3% of copy accuracy there.
+five gates, from a run of the bank alone) now costs 1.3% of copy accuracy there.
 
 Trim bench read the wrong count
 -------------------------------

@@ -46,3 +46,13 @@ def test_empty_or_missing_folders_raise(tmp_path):
         runtime.bench_seconds(tmp_path)
     with pytest.raises(FileNotFoundError):
         runtime.bench_seconds(tmp_path / "absent")
+
+
+def test_main_names_the_run(tmp_path):
+    make_run(tmp_path / "spec" / "codes" / "tt", 0.0, 40.0)
+    output = tmp_path / "cpu_time.rst"
+    runtime.main([str(tmp_path / "spec"), "8", "the run of commit abc1234", str(output)])
+    text = output.read_text()
+    assert "the run of commit abc1234" in text and "on 8 cores" in text
+    with pytest.raises(SystemExit):
+        runtime.main([str(tmp_path / "spec"), "8", str(output)])

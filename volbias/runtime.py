@@ -8,8 +8,8 @@ HEADER = """Bench run times
 
 Each run is one single-threaded ngspice or Icarus process, so the time between the first
 and the last file written in its run folder stands for its CPU time. The times below come
-from the run folders in {source} after a whole ``signoff run signoff/volbias.toml`` of
-the schematic on {cores} cores. Faults are not included.
+from the run folders of {run}, a whole ``signoff run signoff/volbias.toml`` of the
+schematic on {cores} cores. Faults are not included.
 
 """
 
@@ -54,10 +54,10 @@ def table(totals):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        raise SystemExit("usage: python3 -m volbias.runtime SPEC_FOLDER CORES OUTPUT")
-    spec_folder, cores, output = arguments
-    text = HEADER.format(source=spec_folder, cores=int(cores)) + table(bench_seconds(spec_folder))
+    if len(arguments) != 4:
+        raise SystemExit("usage: python3 -m volbias.runtime SPEC_FOLDER CORES RUN OUTPUT")
+    spec_folder, cores, run, output = arguments
+    text = HEADER.format(run=run, cores=int(cores)) + table(bench_seconds(spec_folder))
     Path(output).write_text(text)
 
 

@@ -19,11 +19,14 @@ A cascoded NMOS mirror bank copies the core current to the four outputs.
 ```
 
 The core's M1 and M2 are 4/10 units in weak inversion. M1's diode is closed through a
-two-VGS follower from its cascode drain, so M1 and M2 sit at matched VDS of about 0.2 V
+two-VGS follower from its cascode drain, so M1 and M2 sit at matched VDS of 0.25 to 0.29 V
 while their gates are at only 70 to 170 mV. The start-up circuit holds an active-low kick
 through the supply ramp, injects through two PMOS devices into vbp and vbn, and is
 released by a copy of the core's PMOS current. Once the core runs it carries no static
-current.
+current. Besides sg13_lv MOS and rhigh, two of the kit's MIM capacitors (cap_cmim) are
+used, for the core loop's 0.6 pF compensation and the start-up's 0.35 pF kick. A MOS
+capacitor would leak through its thin gate oxide, which the start-up's quiet current and
+the loop's bias cannot afford.
 
 ## Ports
 
@@ -42,7 +45,7 @@ the better of the last two counts (volbias/trim.py).
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the whole
-`signoff run signoff/volbias.toml` that `.ci/run` made on a clean clone of commit 37c5248,
+`signoff run signoff/volbias.toml` that `.ci/run` made on a clean clone of commit db24f08,
 at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, wcs passives) and
 fast_hot (ff, 1.3 V, 70 C, bcs passives). The verdict of that run is SIGNOFF OPEN,
 with the model and the decoder flow pending. Ranges run from the least to the greatest
