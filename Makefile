@@ -3,7 +3,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all setup sim test pytest signoff clean
 
-all: decoder
+all: decoder layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest
@@ -11,7 +11,7 @@ setup:
 sim: setup decoder
 	signoff sim signoff/volbias.toml supply --corner tt
 
-signoff: setup decoder
+signoff: setup decoder layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
 		signoff run $$config || status=1; \
@@ -44,3 +44,14 @@ $(DECODER_BUILD)/trim_decoder.spice: $(DECODER_BUILD)/trim_decoder.v flow/netlis
 
 decoder-sim: decoder
 	python3 benches/decoder.py
+
+LAYOUT_BUILD := build/layout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout
+
+layout: $(LAYOUT_BUILD)/core.gds
+
+$(LAYOUT_BUILD)/core.gds: layout/core.py layout/trim_array.py
+	mkdir -p $(LAYOUT_BUILD)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd output=$@

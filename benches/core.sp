@@ -1,4 +1,4 @@
-volbias core operating point at the untrimmed count, and its cascode bias over the supply
+volbias core operating point at the reset code, and its cascode bias over the supply
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}

@@ -18,4 +18,4 @@ with Session(run_folder()) as session:
 
 for value in drift_pct(readings, reference):
     emit("drift_pct", value)
-emit("count", result.count)
+emit("code", result.code)

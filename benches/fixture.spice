@@ -5,15 +5,16 @@
 xdut vdd vss trim0 trim1 trim2 trim3 trim4 trim5 iout1 iout2 iout3 iout4 volbias
 vss vss 0 0
 
-* trim count as a voltage, bus = count xor 36, so count 36 is the bus at zero
-.param count=36 rounding=0.01
-vcount count 0 {count}
-bbit0 bus0 0 v = v(vdd) * (floor(v(count) + rounding) - 2 * floor(v(count) / 2 + rounding))
-bbit1 bus1 0 v = v(vdd) * (floor(v(count) / 2 + rounding) - 2 * floor(v(count) / 4 + rounding))
-bbit2 bus2 0 v = v(vdd) * (1 - floor(v(count) / 4 + rounding) + 2 * floor(v(count) / 8 + rounding))
-bbit3 bus3 0 v = v(vdd) * (floor(v(count) / 8 + rounding) - 2 * floor(v(count) / 16 + rounding))
-bbit4 bus4 0 v = v(vdd) * (floor(v(count) / 16 + rounding) - 2 * floor(v(count) / 32 + rounding))
-bbit5 bus5 0 v = v(vdd) * (1 - floor(v(count) / 32 + rounding))
+* trim code as a voltage, -32 to 31, driven on the bus in two's complement
+.param code=0 rounding=0.01
+vcode code 0 {code}
+bunsigned unsigned 0 v = v(code) + 64 * (v(code) < -0.5 ? 1 : 0)
+bbit0 bus0 0 v = v(vdd) * (floor(v(unsigned) + rounding) - 2 * floor(v(unsigned) / 2 + rounding))
+bbit1 bus1 0 v = v(vdd) * (floor(v(unsigned) / 2 + rounding) - 2 * floor(v(unsigned) / 4 + rounding))
+bbit2 bus2 0 v = v(vdd) * (floor(v(unsigned) / 4 + rounding) - 2 * floor(v(unsigned) / 8 + rounding))
+bbit3 bus3 0 v = v(vdd) * (floor(v(unsigned) / 8 + rounding) - 2 * floor(v(unsigned) / 16 + rounding))
+bbit4 bus4 0 v = v(vdd) * (floor(v(unsigned) / 16 + rounding) - 2 * floor(v(unsigned) / 32 + rounding))
+bbit5 bus5 0 v = v(vdd) * (floor(v(unsigned) / 32 + rounding) - 2 * floor(v(unsigned) / 64 + rounding))
 rbus0 bus0 trim0 1k
 rbus1 bus1 trim1 1k
 rbus2 bus2 trim2 1k

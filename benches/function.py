@@ -1,4 +1,4 @@
-from volbias.bench import UNTRIMMED, corner, run_folder
+from volbias.bench import RESET_CODE, corner, run_folder
 from volbias.macro import Macro, deck, error_pct
 from volbias.measure import emit, window_mean
 from volbias.ngspice import Session
@@ -14,11 +14,11 @@ with Session(run_folder()) as session:
     # trim at the corner's own supply and temperature
     macro = Macro(session, conditions)
     result = trim(macro.read)
-    untrimmed = dict(result.visited)[UNTRIMMED]
+    untrimmed = dict(result.visited)[RESET_CODE]
 
-    # power up from the ramp with the bus at zero, then load the trim code with 1 ns edges
-    count = f"pwl(0 {UNTRIMMED} {LOAD_AT} {UNTRIMMED} {LOAD_AT + 1e-9} {result.count})"
-    session.load(deck(conditions, f"vdd vdd 0 pwl(0 0 10u {vdd})", count=count))
+    # power up from the ramp at the reset code, then load the trim code with 1 ns edges
+    code = f"pwl(0 {RESET_CODE} {LOAD_AT} {RESET_CODE} {LOAD_AT + 1e-9} {result.code})"
+    session.load(deck(conditions, f"vdd vdd 0 pwl(0 0 10u {vdd})", code=code))
     session.command("save i(vout1) i(vout2) i(vout3) i(vout4)")
     session.command(f"tran 1u {STOP}")
     time = session.vector("time")
@@ -33,5 +33,5 @@ if abs(started / untrimmed - 1) > 0.01:
 
 for output in outputs:
     emit("error_pct", error_pct(window_mean(time, output, STOP - WINDOW, STOP)))
-emit("count", result.count)
+emit("code", result.code)
 emit("untrimmed_error_pct", error_pct(untrimmed))

@@ -1,4 +1,4 @@
-volbias output 1 current noise at the untrimmed count, outputs at vdd/2
+volbias output 1 current noise at the reset code, outputs at vdd/2
 .include benches/fixture.spice
 
 vdd vdd 0 dc {vdd} ac 0

@@ -1,19 +1,19 @@
 import numpy as np
 
-from volbias.bench import run_folder
+from volbias.bench import RUNNING, run_folder
 from volbias.measure import emit, read_table, settling, window_mean
 
 WINDOW = 0.5e-3
 
-table = read_table(run_folder() / "startup.txt", ["time", "iout1", "sense", "inject_vbp", "inject_vbn"])
+table = read_table(run_folder() / "startup.txt", ["time", "iout1", "sense", "inject_vbp", "inject_x"])
 time = table["time"]
 
 settle, final, slope = settling(time, table["iout1"], tolerance=0.05, window=WINDOW)
-if not 10e-9 < final < 40e-9:
+if not RUNNING[0] < final < RUNNING[1]:
     raise SystemExit(f"output 1 ends at {final:.4g} A, so the core never reached its running state")
 
 # every dc path through the start-up circuit, once running
-quiet = sum(np.abs(table[name]) for name in ("sense", "inject_vbp", "inject_vbn"))
+quiet = sum(np.abs(table[name]) for name in ("sense", "inject_vbp", "inject_x"))
 idle = window_mean(time, quiet, time[-1] - WINDOW, time[-1])
 
 emit("settle_us", settle * 1e6 if np.isfinite(settle) else time[-1] * 1e6)

@@ -5,14 +5,14 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 
 .control
 save i(vout1) @n.xdut.xstartup.xms.nsg13_lv_pmos[ids] @n.xdut.xstartup.xmia.nsg13_lv_pmos[ids]
-+ @n.xdut.xstartup.xmib.nsg13_lv_pmos[ids]
++ @n.xdut.xstartup.xmix.nsg13_lv_pmos[ids]
 tran 1u 3m
 set wr_singlescale
 set wr_vecnames
 let iout1 = -i(vout1)
 let sense = @n.xdut.xstartup.xms.nsg13_lv_pmos[ids]
 let inject_vbp = @n.xdut.xstartup.xmia.nsg13_lv_pmos[ids]
-let inject_vbn = @n.xdut.xstartup.xmib.nsg13_lv_pmos[ids]
-wrdata startup.txt iout1 sense inject_vbp inject_vbn
+let inject_x = @n.xdut.xstartup.xmix.nsg13_lv_pmos[ids]
+wrdata startup.txt iout1 sense inject_vbp inject_x
 .endc
 .end

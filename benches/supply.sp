@@ -1,9 +1,11 @@
-volbias supply current over an idle window after a 10 us ramp, trim bus at zero
+volbias supply current over an idle window after a 10 us ramp, at the code the production trim keeps at tt
 .include benches/fixture.spice
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 
 .control
+* the production trim keeps code +3 at tt, and the supply is judged on the trimmed macro
+alter vcode = 3
 save i(vdd) i(vss) i(vout1) i(vout2) i(vout3) i(vout4)
 tran 1u 2m
 set wr_singlescale

@@ -11,5 +11,5 @@ with Session(run_folder()) as session:
         for hold in (0.3, vdd - 0.3):
             emit("error_pct", error_pct(macro.outputs(vdd=vdd, hold=hold)[0]))
 
-emit("count", result.count)
+emit("code", result.code)
 emit("reads", len(result.visited))

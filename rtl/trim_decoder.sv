@@ -3,12 +3,10 @@ module trim_decoder (
     output logic [62:0] therm
 );
 
-    // reset value of the trim register gives the untrimmed count 36
-    localparam logic [5:0] RESET_COUNT = 6'd36;
-
+    // two's-complement code, so count = code + 32 and a cleared trim register gives count 32
     logic [5:0] count;
 
-    assign count = code ^ RESET_COUNT;
+    assign count = code ^ 6'd32;
 
     always_comb begin
         for (int k = 1; k <= 63; k++)

@@ -15,28 +15,28 @@ module trim_decoder_tb;
         .therm (therm)
     );
 
-    // reference model
-    function automatic logic [62:0] thermometer(input int bus);
+    // reference model: count = signed code + 32
+    function automatic logic [62:0] thermometer(input int signed code_value);
         int count;
         logic [62:0] lines;
 
-        count = bus ^ 36;
+        count = code_value + 32;
         for (int line = 1; line <= 63; line++)
             lines[line - 1] = (count >= line);
         return lines;
     endfunction
 
-    task automatic check(input int bus);
+    task automatic check(input int signed code_value);
         logic [62:0] want;
 
-        code = bus[5:0];
+        code = code_value[5:0];
         #SETTLE_NS;
-        want = thermometer(bus);
+        want = thermometer(code_value);
         for (int line = 1; line <= 63; line++) begin
             if (therm[line - 1] !== want[line - 1]) begin
                 failures++;
                 $display("mismatch: code %0d line t%0d is %b, expected %b",
-                         bus, line, therm[line - 1], want[line - 1]);
+                         code_value, line, therm[line - 1], want[line - 1]);
             end
         end
     endtask
@@ -50,18 +50,18 @@ module trim_decoder_tb;
                 unknown_outputs++;
                 failures++;
                 $display("unknown: line t%0d is %b at reset", line, therm[line - 1]);
-            end else if (therm[line - 1] !== (line <= 36)) begin
+            end else if (therm[line - 1] !== (line <= 32)) begin
                 failures++;
                 $display("mismatch: line t%0d is %b at reset, expected %b",
-                         line, therm[line - 1], line <= 36);
+                         line, therm[line - 1], line <= 32);
             end
         end
 
-        // every code, rising then falling
-        for (int bus = 0; bus < 64; bus++)
-            check(bus);
-        for (int bus = 63; bus >= 0; bus--)
-            check(bus);
+        // every code in signed order, rising then falling
+        for (int code_value = -32; code_value < 32; code_value++)
+            check(code_value);
+        for (int code_value = 31; code_value >= -32; code_value--)
+            check(code_value);
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -4,44 +4,44 @@ import re
 import pytest
 
 from volbias import bench, macro
+from volbias.ngspice import NgspiceError
 
 FIXTURE = macro.FIXTURE
 
 
-def test_bus_code_is_count_xor_36():
-    assert bench.bus_code(36) == 0
-    assert bench.bus_code(0) == 36
-    assert bench.bus_code(37) == 1
-    assert bench.bus_code(63) == 27
-    assert sorted(bench.bus_code(count) for count in range(64)) == list(range(64))
+def test_pin_levels_two_complement_lsb_first():
+    assert bench.pin_levels(0, 1.2) == [0, 0, 0, 0, 0, 0]
+    assert bench.pin_levels(1, 1.2) == [1.2, 0, 0, 0, 0, 0]
+    assert bench.pin_levels(-1, 1.1) == [1.1] * 6
+    assert bench.pin_levels(-32, 1.0) == [0, 0, 0, 0, 0, 1.0]
+    assert bench.pin_levels(31, 1.0) == [1.0, 1.0, 1.0, 1.0, 1.0, 0]
 
 
-@pytest.mark.parametrize("count", [-1, 64])
-def test_bus_code_outside_range_raises(count):
+@pytest.mark.parametrize("code", [-33, 32])
+def test_pin_levels_outside_range_raises(code):
     with pytest.raises(ValueError):
-        bench.bus_code(count)
+        bench.pin_levels(code, 1.2)
 
 
-def test_bus_levels_lsb_first():
-    assert bench.bus_levels(37, 1.2) == [1.2, 0, 0, 0, 0, 0]
-    assert bench.bus_levels(0, 1.1) == [0, 0, 1.1, 0, 0, 1.1]
-
-
-def fixture_levels(count, vdd=1.0):
+def fixture_levels(code, vdd=1.0):
+    text = FIXTURE.read_text()
+    rounding = float(re.search(r"rounding=([\d.]+)", text).group(1))
+    unsigned = re.search(r"bunsigned unsigned 0 v = (.*)", text).group(1)
+    unsigned = unsigned.replace("v(code)", repr(float(code))).replace(" ? 1 : 0", " and 1 or 0")
+    value = eval(unsigned)
     levels = {}
-    rounding = float(re.search(r"rounding=([\d.]+)", FIXTURE.read_text()).group(1))
-    for line in FIXTURE.read_text().splitlines():
+    for line in text.splitlines():
         match = re.match(r"bbit(\d) bus\d 0 v = (.*)", line)
         if match:
             expression = match.group(2).replace("floor", "math.floor")
-            expression = expression.replace("v(vdd)", repr(vdd)).replace("v(count)", repr(float(count)))
+            expression = expression.replace("v(vdd)", repr(vdd)).replace("v(unsigned)", repr(value))
             levels[int(match.group(1))] = eval(expression, {"math": math, "rounding": rounding})
     return [levels[bit] for bit in range(6)]
 
 
-def test_fixture_bus_follows_bus_code():
-    for count in range(64):
-        assert fixture_levels(count) == bench.bus_levels(count, 1.0)
+def test_fixture_bus_follows_pin_levels():
+    for code in range(-32, 32):
+        assert fixture_levels(code) == bench.pin_levels(code, 1.0)
 
 
 def test_running_state_accepted():
@@ -74,21 +74,37 @@ def test_supply_voltage(monkeypatch):
         bench.supply_voltage()
 
 
-def test_deck_sets_count_and_keeps_corner():
-    corner = {"name": "tt", "header": "* header line", "netlist": "* netlist line"}
-    text = macro.deck(corner, "vdd vdd 0 1.2", count=12)
-    assert "vcount count 0 12" in text
-    assert macro.COUNT_SOURCE not in text
+CORE_NETLIST = "* netlist line\n.subckt core vdd vss\n.ends core\n"
+
+
+def test_deck_sets_code_and_keeps_corner():
+    corner = {"name": "tt", "header": "* header line", "netlist": CORE_NETLIST}
+    text = macro.deck(corner, "vdd vdd 0 1.2", code=-12)
+    assert "vcode code 0 -12" in text
+    assert macro.CODE_SOURCE not in text
     assert text.index("* header line") < text.index("* netlist line") < text.index("xdut ")
     assert text.rstrip().endswith(".end")
 
 
-def test_deck_without_count_source_raises(monkeypatch, tmp_path):
+def test_deck_takes_core_from_the_netlist_only():
+    text = macro.deck({"name": "tt", "header": "", "netlist": CORE_NETLIST}, "vdd vdd 0 1.2")
+    assert ".include circuits/core.spice" not in text
+    assert ".include circuits/volbias.spice" in text
+    assert text.lower().count(".subckt core ") == 1
+
+
+@pytest.mark.parametrize("netlist", ["", "* core\n.subckt core_copy vdd\n.ends\n", ".subckt mirror_bank a b\n.ends\n"])
+def test_deck_from_a_netlist_without_core_raises(netlist):
+    with pytest.raises(NgspiceError):
+        macro.deck({"name": "tt", "header": "", "netlist": netlist}, "vdd vdd 0 1.2")
+
+
+def test_deck_without_code_source_raises(monkeypatch, tmp_path):
     broken = tmp_path / "fixture.spice"
-    broken.write_text(FIXTURE.read_text().replace(macro.COUNT_SOURCE, "vcount count 0 36"))
+    broken.write_text(FIXTURE.read_text().replace(macro.CODE_SOURCE, "vcode code 0 4"))
     monkeypatch.setattr(macro, "FIXTURE", broken)
-    with pytest.raises(Exception):
-        macro.deck({"name": "tt", "header": "", "netlist": ""}, "vdd vdd 0 1.2")
+    with pytest.raises(NgspiceError, match="has no line"):
+        macro.deck({"name": "tt", "header": "", "netlist": CORE_NETLIST}, "vdd vdd 0 1.2")
 
 
 def test_error_pct():

@@ -15,6 +15,7 @@ from volbias.measure import (
     read_table,
     settling,
     spare_codes,
+    spare_ends,
     steps_pct,
     supply_current,
     window_mean,
@@ -148,6 +149,13 @@ def test_spare_codes_near_each_end():
 def test_spare_codes_outside_each_end():
     assert spare_codes(RAMP, target=RAMP[0] / 1.017**2.5) == -3
     assert spare_codes(RAMP, target=RAMP[-1] * 1.017**1.2) == -2
+
+
+def test_spare_ends_each_side():
+    assert spare_ends(RAMP, target=RAMP[3] * 1.001) == (3, 60)
+    assert spare_ends(RAMP, target=RAMP[61] * 0.999) == (61, 2)
+    assert spare_ends(RAMP, target=RAMP[0] / 1.017**2.5) == (-3, 66)
+    assert spare_ends(RAMP, target=RAMP[-1] * 1.017**1.2) == (65, -2)
 
 
 def test_spare_codes_geometric_mean_step():

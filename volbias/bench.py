@@ -2,9 +2,12 @@ import os
 from pathlib import Path
 
 from volbias.measure import read_table
+from volbias.trim import HIGHEST_CODE, LOWEST_CODE, RESET_CODE
 
 TARGET = 20e-9
-UNTRIMMED = 36
+
+# the trim range over every corner, 7 to 53 nA, sits well inside these bounds
+RUNNING = (0.25 * TARGET, 4 * TARGET)
 
 
 def run_folder():
@@ -38,20 +41,17 @@ def supply_voltage():
     return float(value)
 
 
-def bus_code(count):
-    if not 0 <= count <= 63:
-        raise ValueError(f"count {count} outside 0 to 63")
-    return count ^ UNTRIMMED
-
-
-def bus_levels(count, vdd):
-    code = bus_code(count)
-    return [vdd if code >> bit & 1 else 0.0 for bit in range(6)]
+def pin_levels(code, vdd):
+    """Levels of trim0 to trim5 for a signed trim code, two's complement."""
+    if not LOWEST_CODE <= code <= HIGHEST_CODE:
+        raise ValueError(f"code {code} outside {LOWEST_CODE} to {HIGHEST_CODE}")
+    bus = code & 63
+    return [vdd if bus >> bit & 1 else 0.0 for bit in range(6)]
 
 
 def running(output, kickb, vdd):
     # an operating point can land on the zero-current state of the self-biased core
-    if not 0.25 * TARGET < output < 4 * TARGET:
+    if not RUNNING[0] < output < RUNNING[1]:
         raise SystemExit(f"output 1 is {output:.4g} A, so the operating point is not the running state")
     if kickb < 0.9 * vdd:
         raise SystemExit(f"kickb is {kickb:.3g} V against {vdd:.3g} V, so the start-up circuit is still injecting")

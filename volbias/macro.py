@@ -1,24 +1,43 @@
 import re
 from pathlib import Path
 
-from volbias.bench import TARGET, UNTRIMMED, running
+from volbias.bench import TARGET, running
 from volbias.ngspice import NgspiceError
-from volbias.trim import trim
+from volbias.trim import RESET_CODE, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
-COUNT_SOURCE = "vcount count 0 {count}"
+CODE_SOURCE = "vcode code 0 {code}"
+REQUIRED_CELLS = ("core",)
+INCLUDE = re.compile(r"\.include\s+circuits/(\w+)\.spice")
 
 
-def deck(corner, supply, count=UNTRIMMED, nodeset=""):
+def defined_cells(netlist):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.IGNORECASE | re.MULTILINE)}
+
+
+def included_cell(line):
+    match = INCLUDE.match(line)
+    return match.group(1) if match else None
+
+
+def deck(corner, supply, code=RESET_CODE, nodeset=""):
     fixture = FIXTURE.read_text()
-    if COUNT_SOURCE not in fixture:
-        raise NgspiceError(f"{FIXTURE} has no line '{COUNT_SOURCE}'")
+    if CODE_SOURCE not in fixture:
+        raise NgspiceError(f"{FIXTURE} has no line '{CODE_SOURCE}'")
+
+    # the drawn core comes extracted in signoff's netlist, never from the fixture's schematic
+    cells = defined_cells(corner["netlist"])
+    missing = [name for name in REQUIRED_CELLS if name not in cells]
+    if missing:
+        raise NgspiceError(f"the netlist defines no {', '.join(missing)}: list it in the bench's cells")
+    lines = [line for line in fixture.splitlines() if included_cell(line) not in cells]
+
     return "\n".join([
         f"volbias at {corner['name']}",
         corner["header"],
         corner["netlist"],
-        fixture.replace(COUNT_SOURCE, f"vcount count 0 {count}"),
+        "\n".join(lines).replace(CODE_SOURCE, f"vcode code 0 {code}"),
         supply,
         nodeset,
         ".end",
@@ -31,19 +50,19 @@ class Macro:
     def __init__(self, session, corner):
         self.session = session
         self.corner = corner
-        self.state = {"count": UNTRIMMED, "vdd": corner["vdd"], "temp": None, "hold": corner["vdd"] / 2}
+        self.state = {"code": RESET_CODE, "vdd": corner["vdd"], "temp": None, "hold": corner["vdd"] / 2}
         self.session.command(f"setcs sourcepath = ( {ROOT} )")
         self._load()
         self._op()
         self._load(self._nodeset())
 
     @property
-    def count(self):
-        return self.state["count"]
+    def code(self):
+        return self.state["code"]
 
     def _load(self, nodeset=""):
         supply = f"vdd vdd 0 {self.state['vdd']}"
-        self.session.load(deck(self.corner, supply, count=self.state["count"], nodeset=nodeset))
+        self.session.load(deck(self.corner, supply, code=self.state["code"], nodeset=nodeset))
         if self.state["temp"] is not None:
             self.session.command(f"option temp={self.state['temp']}")
         for k in range(1, 5):
@@ -52,7 +71,7 @@ class Macro:
     def _nodeset(self):
         values = []
         for name in self.session.names():
-            if re.fullmatch(r"[\w.]+", name) and name not in ("0", "count"):
+            if re.fullmatch(r"[\w.]+", name) and name not in ("0", "code", "unsigned"):
                 values.append(f"v({name})={self.session.vector(name)[0]:.6g}")
         if not values:
             raise NgspiceError("the operating point has no node voltages")
@@ -71,10 +90,10 @@ class Macro:
             self._load(self._nodeset())
         return outputs
 
-    def set(self, count=None, vdd=None, temp=None, hold=None):
-        if count is not None:
-            self.session.alter("vcount", count)
-            self.state["count"] = count
+    def set(self, code=None, vdd=None, temp=None, hold=None):
+        if code is not None:
+            self.session.alter("vcode", code)
+            self.state["code"] = code
         if vdd is not None:
             self.session.alter("vdd", vdd)
             self.state["vdd"] = vdd
@@ -90,16 +109,16 @@ class Macro:
         self.set(**conditions)
         return self._op()
 
-    def read(self, count):
-        return self.outputs(count=count)[0]
+    def read(self, code):
+        return self.outputs(code=code)[0]
 
 
 def production_trim(session, conditions):
-    """Trim at 1.2 V and 27 C with output 1 read at vdd/2, and leave the kept count set."""
+    """Trim at 1.2 V and 27 C from the reset code with output 1 read at vdd/2, and leave the kept code set."""
     macro = Macro(session, {**conditions, "vdd": 1.2})
     macro.set(temp=27)
     result = trim(macro.read)
-    macro.set(count=result.count)
+    macro.set(code=result.code)
     return macro, result
 
 

@@ -78,7 +78,8 @@ def steps_pct(currents):
     return 100 * (currents[1:] / currents[:-1] - 1)
 
 
-def spare_codes(currents, target=20e-9):
+def spare_ends(currents, target=20e-9):
+    """Codes to spare below and above the code nearest the target, negative past an end."""
     currents = _values(currents, "currents", 2)
     target = _positive(target, "target")
     if np.any(currents <= 0):
@@ -91,10 +92,15 @@ def spare_codes(currents, target=20e-9):
         if mean_step <= 1:
             raise ValueError("currents do not rise over the range")
         end = currents[0] if target < currents[0] else currents[-1]
-        return -math.ceil(abs(math.log(target / end)) / math.log(mean_step))
+        missing = math.ceil(abs(math.log(target / end)) / math.log(mean_step))
+        return (-missing, last + missing) if target < currents[0] else (last + missing, -missing)
 
     nearest = int(np.argmin(np.abs(currents / target - 1)))
-    return min(nearest, last - nearest)
+    return nearest, last - nearest
+
+
+def spare_codes(currents, target=20e-9):
+    return min(spare_ends(currents, target))
 
 
 def drift_pct(currents, reference):

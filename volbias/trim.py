@@ -1,47 +1,51 @@
 import math
 from dataclasses import dataclass
 
+RESET_CODE = 0
+LOWEST_CODE = -32
+HIGHEST_CODE = 31
+
 
 @dataclass(frozen=True)
 class TrimResult:
-    count: int
+    code: int
     current: float
     error_pct: float
     visited: list
 
 
-def trim(read, start=36, target=20e-9, lowest=0, highest=63):
+def trim(read, start=RESET_CODE, target=20e-9, lowest=LOWEST_CODE, highest=HIGHEST_CODE):
     if not lowest <= start <= highest:
-        raise ValueError(f"start count {start} outside {lowest} to {highest}")
+        raise ValueError(f"start code {start} outside {lowest} to {highest}")
     if not (math.isfinite(target) and target > 0):
         raise ValueError(f"unusable target {target}")
 
     visited = []
 
-    def error(count):
-        reading = read(count)
+    def error(code):
+        reading = read(code)
         try:
             current = float(reading)
         except (TypeError, ValueError):
             current = math.nan
         if not (math.isfinite(current) and current > 0):
-            raise ValueError(f"unusable reading {reading!r} at count {count}")
-        visited.append((count, current))
+            raise ValueError(f"unusable reading {reading!r} at code {code}")
+        visited.append((code, current))
         return current / target - 1
 
-    count = start
-    last = error(count)
+    code = start
+    last = error(code)
     step = -1 if last > 0 else 1
 
     # step toward target until the error changes sign
-    while last != 0 and lowest <= count + step <= highest:
-        here = error(count + step)
+    while last != 0 and lowest <= code + step <= highest:
+        here = error(code + step)
         if here == 0 or (here > 0) != (last > 0):
             if abs(here) < abs(last):
-                count += step
+                code += step
             break
-        count += step
+        code += step
         last = here
 
-    current = dict(visited)[count]
-    return TrimResult(count, current, 100 * (current / target - 1), visited)
+    current = dict(visited)[code]
+    return TrimResult(code, current, 100 * (current / target - 1), visited)
