@@ -2,13 +2,12 @@
 .subckt mirror_bank vdd vss vbp vcp iout1 iout2 iout3 iout4
 
 * reference copy, 20 nA
-* 2/20 and 8/2 repeat the core's xmp3 and xmp3c, so the copy carries their 20 nA
+* 4/40 and 8/2 repeat the core's xmp3 and xmp3c, so the copy carries their 20 nA
 xmpr copy vbp vdd vdd sg13_lv_pmos w=4u l=40u
 xmprc vbn vcp copy vdd sg13_lv_pmos w=8u l=2u
 
 * nmos cascode bias, about 10 nA
 * half the reference copy's width, the core's own 10 nA sizes
-* the 1 um mirror's narrow-width shift raises this branch to 10.6 to 11.2 nA, which the bias tolerates
 xmpb bias vbp vdd vdd sg13_lv_pmos w=2u l=40u
 xmpbc vcn vcp bias vdd sg13_lv_pmos w=4u l=2u
 * 0.3/100 diode sits 70 to 100 mV above vbn, so the sinks keep about 150 to 180 mV
@@ -17,7 +16,7 @@ xmpbc vcn vcp bias vdd sg13_lv_pmos w=4u l=2u
 xmnb vcn vcn vss vss sg13_lv_nmos w=0.3u l=100u
 
 * reference, diode taken from the cascode drain
-* same 2.5/140 as the sinks, so it mirrors them one to one
+* same 3.5/200 as the sinks, so it mirrors them one to one
 xmnr reference vbn vss vss sg13_lv_nmos w=3.5u l=200u
 * 4/8 matches the sink cascodes, so the reference sits at the sinks' vds
 * at ff and 70 C vbn is only 0.17 V, so this cascode drops to about 20 mV and leaves
@@ -25,9 +24,9 @@ xmnr reference vbn vss vss sg13_lv_nmos w=3.5u l=200u
 xmnrc vbn vcn reference vss sg13_lv_nmos w=4u l=8u
 
 * sinks
-* 2.5/140 (350 um2, inversion coefficient about 1 to 1.5) keeps the sigma of each sink against sink 1 under 0.8%
-* larger gates cost accuracy when hot, because the gate leakage of all five
-* (about 0.45 nA at ff and 70 C) is taken from the reference copy
+* 3.5/200 (700 um2, inversion coefficient about 1 to 1.5) keeps the sigma of each sink against sink 1 near 0.5%
+* larger gates cost accuracy when hot, because the gate leakage of all five is taken from the reference copy
+* (1.2 nA at ff and 70 C, 3.5% of the copy, against 0.7% at tt)
 xmn1 sink1 vbn vss vss sg13_lv_nmos w=3.5u l=200u
 xmn2 sink2 vbn vss vss sg13_lv_nmos w=3.5u l=200u
 xmn3 sink3 vbn vss vss sg13_lv_nmos w=3.5u l=200u
