@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup sim test pytest signoff clean
+.PHONY: all setup sim test pytest signoff clean cpu-doc
 
 all: decoder layout
 
@@ -11,19 +11,28 @@ setup:
 sim: setup decoder
 	signoff sim signoff/volbias.toml supply --corner tt
 
+CPU_RECORD := build/cpu_time.tsv
+
 signoff: setup decoder layout
-	@status=0; \
+	@mkdir -p build; rm -f $(CPU_RECORD); status=0; \
 	for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
-		signoff run $$config || status=1; \
+		$(PYTHON) -m volbias.runtime run $(CPU_RECORD) $$(basename $$config .toml) -- signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; \
 	cat signoff/pending; \
+	echo "CPU time of each sign-off run (configuration, CPU s, wall s, exit status):"; \
+	cat $(CPU_RECORD); \
 	exit $$status
 
 pytest: setup
-	$(PYTHON) -m pytest -q
+	@mkdir -p build
+	$(PYTHON) -m volbias.runtime run $(CPU_RECORD) pytest -- $(PYTHON) -m pytest -q
 
 test: signoff pytest
+
+# RUN names the run whose record this is, for example "the .ci/run of a clean clone of 1234abc"
+cpu-doc:
+	$(PYTHON) -m volbias.runtime doc $(CPU_RECORD) "$(RUN)" $$(nproc) doc/cpu_time.rst
 
 clean:
 	rm -rf build .pytest_cache
@@ -55,3 +64,8 @@ layout: $(LAYOUT_BUILD)/core.gds
 $(LAYOUT_BUILD)/core.gds: layout/core.py layout/trim_array.py
 	mkdir -p $(LAYOUT_BUILD)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd output=$@
+
+.PHONY: crossings
+
+crossings: setup decoder layout
+	$(PYTHON) crossings/run.py doc/crossings.rst

@@ -1,58 +1,58 @@
-import os
+import sys
 
 import pytest
 
 from volbias import runtime
 
-
-def make_run(folder, start, stop):
-    folder.mkdir(parents=True)
-    for name, time in (("run.sp", start), ("run.log", stop), ("post.log", (start + stop) / 2)):
-        path = folder / name
-        path.write_text("x")
-        os.utime(path, (time, time))
+BUSY = [sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"]
+IDLE = [sys.executable, "-c", "import time; time.sleep(0.4)"]
 
 
-def test_run_seconds_from_first_and_last_file(tmp_path):
-    make_run(tmp_path / "run", 1000.0, 1042.5)
-    assert runtime.run_seconds(tmp_path / "run") == pytest.approx(42.5)
+def test_busy_command_counts_its_cpu():
+    status, cpu, wall = runtime.measure(BUSY)
+    assert status == 0
+    assert 0.35 < cpu < 0.8
+    assert wall >= cpu * 0.9
 
 
-def test_bench_totals_sum_samples(tmp_path):
-    make_run(tmp_path / "codes" / "tt", 0.0, 40.0)
-    make_run(tmp_path / "codes" / "tt_sample_1", 0.0, 50.0)
-    make_run(tmp_path / "codes" / "tt_sample_2", 100.0, 130.0)
-    make_run(tmp_path / "supply" / "tt", 0.0, 20.0)
-    totals = runtime.bench_seconds(tmp_path)
-    assert totals["codes"] == (3, pytest.approx(120.0), pytest.approx(50.0))
-    assert totals["supply"] == (1, pytest.approx(20.0), pytest.approx(20.0))
+def test_idle_command_counts_wall_not_cpu():
+    status, cpu, wall = runtime.measure(IDLE)
+    assert status == 0
+    assert cpu < 0.2
+    assert wall >= 0.4
 
 
-def test_table_orders_by_time_and_totals(tmp_path):
-    text = runtime.table({"supply": (1, 20.0, 20.0), "codes": (3, 120.0, 50.0)})
-    assert text.index("codes") < text.index("supply")
-    assert "   * - all\n     - 4\n     - 140" in text
+def test_exit_status_passes_through(tmp_path):
+    record = tmp_path / "record.tsv"
+    assert runtime.main(["run", str(record), "failing", "--", sys.executable, "-c", "raise SystemExit(3)"]) == 3
+    assert runtime.read(record)[0][0] == "failing"
+    assert runtime.read(record)[0][3] == 3
 
 
-def test_empty_or_missing_folders_raise(tmp_path):
+def test_record_round_trip_and_total(tmp_path):
+    record = tmp_path / "record.tsv"
+    runtime.append(record, "volbias", 0, 3000.0, 600.0)
+    runtime.append(record, "core", 1, 120.0, 30.0)
+    assert runtime.read(record) == [("volbias", 3000.0, 600.0, 0), ("core", 120.0, 30.0, 1)]
+    text = runtime.table(runtime.read(record))
+    assert "     - 50.0\n" in text
+    assert "   * - all\n     - 52.0\n     - 10.5\n" in text
+
+
+@pytest.mark.parametrize("content", ["", "volbias 3000 600 0\n", "volbias\t3000\t600\n", "volbias\tlong\t600\t0\n",
+                                     "volbias\t-1\t600\t0\n", "volbias\t1\t2\t0\textra\n"])
+def test_garbled_record_raises(tmp_path, content):
+    record = tmp_path / "record.tsv"
+    record.write_text(content)
     with pytest.raises(ValueError):
-        runtime.bench_seconds(tmp_path)
-    (tmp_path / "codes").mkdir()
-    with pytest.raises(ValueError):
-        runtime.bench_seconds(tmp_path)
-    (tmp_path / "codes" / "tt").mkdir()
-    (tmp_path / "codes" / "tt" / "run.sp").write_text("x")
-    with pytest.raises(ValueError):
-        runtime.bench_seconds(tmp_path)
+        runtime.read(record)
+
+
+def test_missing_record_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
-        runtime.bench_seconds(tmp_path / "absent")
+        runtime.read(tmp_path / "absent.tsv")
 
 
-def test_main_names_the_run(tmp_path):
-    make_run(tmp_path / "spec" / "codes" / "tt", 0.0, 40.0)
-    output = tmp_path / "cpu_time.rst"
-    runtime.main([str(tmp_path / "spec"), "8", "the run of commit abc1234", str(output)])
-    text = output.read_text()
-    assert "the run of commit abc1234" in text and "on 8 cores" in text
-    with pytest.raises(SystemExit):
-        runtime.main([str(tmp_path / "spec"), "8", str(output)])
+def test_label_with_space_raises(tmp_path):
+    with pytest.raises(ValueError):
+        runtime.append(tmp_path / "record.tsv", "two words", 0, 1.0, 1.0)
