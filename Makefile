@@ -57,13 +57,20 @@ decoder-sim: decoder
 LAYOUT_BUILD := build/layout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout
+.PHONY: layout layout-image
 
 layout: $(LAYOUT_BUILD)/core.gds
 
+# the picture of the drawn core in the documents
+layout-image: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=$(LAYOUT_BUILD)/core.gds -rd output=doc/img/core_layout.png
+
+# the kit's PCell library writes its preprocessed modules to the temp folder under fixed
+# names, so two runs at once (fault builds) break each other unless each has its own
 $(LAYOUT_BUILD)/core.gds: layout/core.py layout/trim_array.py
 	mkdir -p $(LAYOUT_BUILD)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd output=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd output=$@; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 .PHONY: crossings
 

@@ -11,7 +11,8 @@ xcore vdd vss vbp vcp vbn x
 xstartup vdd vss vbp x startup
 
 * the bank's pmos copy and bias branch as the load on vbp and vcp, into held nodes
-xcopy copy vbp vdd vdd sg13_lv_pmos w=4u l=40u
+xcopya copy vbp vdd vdd sg13_lv_pmos w=2u l=40u
+xcopyb copy vbp vdd vdd sg13_lv_pmos w=2u l=40u
 xcopyc sense vcp copy vdd sg13_lv_pmos w=8u l=2u
 xbias bias vbp vdd vdd sg13_lv_pmos w=2u l=40u
 xbiasc held vcp bias vdd sg13_lv_pmos w=4u l=2u

@@ -55,6 +55,11 @@ def devices(body):
     return found
 
 
+def local(node):
+    # the flat extraction names the string's nodes after its instance, xtrim_n5 for n5
+    return re.sub(r"^\w+_(n\d+)$", r"\1", node)
+
+
 def unit_lengths(schematic):
     parameters = {}
     for line in statements(schematic):
@@ -77,14 +82,16 @@ def check(netlist, schematic):
         raise ValueError("the extracted core holds no sg13_lv transistors or no rhigh resistors")
 
     # junction areas and perimeters of every drawn transistor
-    bare = [name for name, _, _, parameters in transistors
-            if any(key not in parameters or value(parameters[key]) <= 0 for key in JUNCTIONS)]
+    # a dummy with drain, gate and source on one net may share its diffusion with a neighbour
+    bare = [name for name, nodes, _, parameters in transistors
+            if len(set(nodes[:3])) > 1
+            and any(key not in parameters or value(parameters[key]) <= 0 for key in JUNCTIONS)]
 
     # each unit between its own two nodes at its own length
     missing = []
     for k, length in unit_lengths(schematic).items():
         ends = {"vss" if k == 1 else f"n{k - 1}", f"n{k}"}
-        if not any(set(nodes[:2]) == ends and abs(value(parameters["l"]) / length - 1) < TOLERANCE
+        if not any({local(node) for node in nodes[:2]} == ends and abs(value(parameters["l"]) / length - 1) < TOLERANCE
                    for _, nodes, _, parameters in resistors):
             missing.append(k)
     return len(transistors), bare, len(resistors), missing

@@ -4,9 +4,13 @@
 + t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 
 * pmos mirror, 20 nA a side
-* 4/40: the mirror and the bank's copy of it were half the untrimmed output's mismatch at 2/20
-xmp3 pb vbp vdd vdd sg13_lv_pmos w=4u l=40u
-xmp4 pa vbp vdd vdd sg13_lv_pmos w=4u l=40u
+* 4/40 in two 2 um fingers: the mirror and the bank's copy of it were half the untrimmed
+* output's mismatch at 2/20, and every copy of vbp is drawn in 2 um fingers, because a 4 um
+* finger reads a 3 mV lower vsg and would copy 6% low
+xmp3a pb vbp vdd vdd sg13_lv_pmos w=2u l=40u
+xmp3b pb vbp vdd vdd sg13_lv_pmos w=2u l=40u
+xmp4a pa vbp vdd vdd sg13_lv_pmos w=2u l=40u
+xmp4b pa vbp vdd vdd sg13_lv_pmos w=2u l=40u
 * 8/2 cascodes sit in weak inversion, so vcp leaves 0.15 to 0.2 V on the mirror
 xmp3c vbp vcp pb vdd sg13_lv_pmos w=8u l=2u
 xmp4c x vcp pa vdd sg13_lv_pmos w=8u l=2u

@@ -2,8 +2,9 @@
 .subckt mirror_bank vdd vss vbp vcp iout1 iout2 iout3 iout4
 
 * reference copy, 20 nA
-* 4/40 and 8/2 repeat the core's xmp3 and xmp3c, so the copy carries their 20 nA
-xmpr copy vbp vdd vdd sg13_lv_pmos w=4u l=40u
+* two 2/40 fingers and 8/2 repeat the core's xmp3 and xmp3c, so the copy carries their 20 nA
+xmpra copy vbp vdd vdd sg13_lv_pmos w=2u l=40u
+xmprb copy vbp vdd vdd sg13_lv_pmos w=2u l=40u
 xmprc vbn vcp copy vdd sg13_lv_pmos w=8u l=2u
 
 * nmos cascode bias, about 10 nA

@@ -45,6 +45,17 @@ def test_units_in_reverse_order_all_missed():
     assert extracted.check(reversed_core, SCHEMATIC)[3] == [k for k in range(1, 64) if k != 32]
 
 
+def test_shorted_dummy_needs_no_junctions():
+    dummy = core().replace("X99 vss", "X98 vss vss vss vss sg13_lv_nmos w=8u l=20u\nX99 vss")
+    assert extracted.check(dummy, SCHEMATIC)[:2] == (3, [])
+
+
+def test_nodes_named_after_the_instance():
+    flat = core().replace(" n", " xtrim_n")
+    assert extracted.check(flat, SCHEMATIC)[3] == []
+    assert extracted.check(flat.replace("xtrim_n7 ", "xtrim_n8 "), SCHEMATIC)[3] != []
+
+
 def test_unit_between_other_nodes_counted():
     assert extracted.check(core(nodes={7: ("n5", "n7")}), SCHEMATIC)[3] == [7]
 
