@@ -1,18 +1,27 @@
 import numpy as np
 
-from volbias.bench import HIGHEST_CODE, LOWEST_CODE, RESET_CODE, TARGET, run_folder, running, supply_voltage
-from volbias.measure import emit, read_table, spare_ends, steps_pct
+from volbias.bench import HIGHEST_CODE, LOWEST_CODE, RESET_CODE, TARGET, corner, run_folder, running
+from volbias.macro import deck
+from volbias.measure import emit, spare_ends, steps_pct
+from volbias.ngspice import Session
 
 CODES = np.arange(LOWEST_CODE, HIGHEST_CODE + 1)
 
-table = read_table(run_folder() / "codes.txt", ["v-sweep", "iout1", "kickb"])
-if not np.allclose(table["v-sweep"], CODES):
-    raise SystemExit(f"codes.txt does not hold codes {LOWEST_CODE} to {HIGHEST_CODE} in order")
+conditions = corner()
+vdd = conditions["vdd"]
+with Session(run_folder()) as session:
+    # every code in signed order through the bus, each starting from the last one's solution,
+    # so the sweep stays on the running state
+    session.load(deck(conditions, f"vdd vdd 0 {vdd}", static=True))
+    session.command(f"dc vcode {LOWEST_CODE} {HIGHEST_CODE} 1")
+    sweep = session.vector("v-sweep").real
+    currents = -session.vector("vout1#branch").real
+    kickb = session.vector("xdut.xstartup.kickb").real
 
-vdd = supply_voltage()
-currents = table["iout1"]
-for current, kickb in zip(currents, table["kickb"]):
-    running(current, kickb, vdd)
+if sweep.shape != CODES.shape or not np.allclose(sweep, CODES):
+    raise SystemExit(f"the sweep does not hold codes {LOWEST_CODE} to {HIGHEST_CODE} in order")
+for current, level in zip(currents, kickb):
+    running(current, level, vdd)
 
 steps = steps_pct(currents)
 low, high = spare_ends(currents, TARGET)

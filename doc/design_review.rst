@@ -1,15 +1,16 @@
 Design review findings
 ======================
 
-The design review of the plan found the faults below before any design work. Each row
-gives the failing case, the severity, the fix taken and the test or run of this project
-that covers it. Figures in the failing-case column are the design review's own, from
-hand calculation and the reviewers' test circuits, not from a design of this project.
-Figures in the fix column come from the schematic in the CI run of commit db24f08,
-except the leakage of the stacked NMOS injector, which comes from a run of the first
-start-up circuit noted in the design failures. Rows that need the error model, the
-decoder flow or the core layout name what is still pending. The pending items are also
-listed in signoff/pending.
+The design review of the plan found findings 1 to 16 before any design work, and a second
+review of the macro as built and of the plan for the drawn core found findings 17 to 24.
+Each row gives the failing case, the severity, the fix taken and the test or run of this
+project that covers it. Figures in the failing-case column are the reviews' own, from hand
+calculation, the reviewers' test circuits and the first cut's sign-off run, not from the
+design as it now stands. Figures in the fix column of rows 1 to 16 come from the schematic
+in the CI run of commit db24f08 (the first cut), except the leakage of the stacked NMOS
+injector, which comes from a run of the first start-up circuit noted in the design
+failures. Rows 17 to 24 name their own runs. Rows that need the error model or the decoder
+flow name what is still pending, which signoff/pending also lists.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +28,7 @@ listed in signoff/pending.
      - R(36) of 3.3 Mohm gives 16 to 18 nA at tt, and slow_cold runs out of counts.
      - high
      - The string is sized from v(rtop) read at a tt operating point of the core
-       (58 mV, 2.26 UT, at count 36, from the core bench of the CI run of commit db24f08, schematic). R(36) is about 2.9 Mohm and the base 1.83 Mohm.
+       (58 mV, 2.26 UT, at count 36, from the core bench of the CI run of commit db24f08, schematic). R(36) is about 2.9 Mohm and the base 1.83 Mohm, later centred to 1.78 Mohm (finding 18).
      - codes bench at slow_cold and fast_hot (rows untrimmed, untrimmed_mismatch),
        function bench at every corner. The comparison with the model
        (model_agreement) is pending with the model.
@@ -51,11 +52,12 @@ listed in signoff/pending.
      - Start-up was budgeted only at count 36 and relied on a register reset to 36.
      - Count 0 at slow_cold starts in about 1.1 ms.
      - medium
-     - The decoder maps bus value b to count b XOR 36, so a register reset to zero is
-       the untrimmed count.
+     - The decoder mapped bus value b to count b XOR 36, so that a register reset to
+       zero gave the untrimmed count. Finding 17 replaced this with count = b + 32, and
+       the start-up was then run at both ends of the code.
      - startup bench with the bus at zero at every corner, decoder bench (row
-       decoder_reset expects t1 to t36 high). The count-0 start-up at slow_cold is part
-       of the crossing runs, which are pending.
+       decoder_reset expects t1 to t32 high), and the start-up at codes -32 and +31 at
+       slow_cold and fast_hot in the crossings.
    * - 5
      - Diode-connected weak-inversion devices leave saturation at fast_hot.
      - M1 at 110 mV of VDS loses 2.7%, the bank reference 2.1% more than its sinks.
@@ -149,3 +151,76 @@ listed in signoff/pending.
      - low
      - Bank cascodes of L 8 um. The decoder's constraints come with its flow.
      - trim bench at 0.3 V and vdd - 0.3 V. The flow is pending.
+   * - 17
+     - Adjacent trim codes at the pins stepped backwards.
+     - With count = b XOR 36, code 3 gave count 39 and code 4 count 32, a fall of 11%,
+       while the codes bench swept internal counts and passed.
+     - high
+     - The trim code is two's complement, -32 to +31, and the decoder takes
+       count = b + 32, so reset is count 32. The RTL, the bench's reference model
+       (count = signed code + 32), the reset test (t1 to t32 high), the bench fixture,
+       the trim's start and the untrimmed reading moved together. The codes bench drives
+       the 64 pin codes through the bus in signed order.
+     - codes bench (trim_step, trim_step_mismatch), decoder bench and reset test
+       (decoder_bench, decoder_reset), pytest of the fixture's bus levels against
+       ``pin_levels``.
+   * - 18
+     - The untrimmed spare counts held only on the fixed seeds.
+     - Another draw of 30 seeds gave 1 spare count at slow_cold, with a spare count's
+       sigma of 1.2 counts against nominal spares of 5 and 6.
+     - high
+     - Matching area where it was cheapest (PMOS copies of vbp 4/40, M1 and M2 units
+       8/20, bank 3.5/200) halved the untrimmed sigma to 0.8 to 1.1%, and the base was
+       centred so that slow_cold and fast_hot stand 6 counts from their ends. The nominal
+       spare less 4 sigma is 3.4 counts at slow_cold. The codes bench prints both ends.
+     - codes bench with 30 seeds at every corner (untrimmed_mismatch); the model's yield
+       over 1000 dies is pending with the model.
+   * - 19
+     - The planted fault in the string's schematic stopped being caught once the core
+       was drawn.
+     - With the core extracted, a slip in circuits/trim_array.spice changes nothing.
+     - high
+     - trim_line_swapped swaps lines t13 and t31 in both the schematic and the layout
+       script, with ``make layout`` as its build, and has one entry on trim_step and one
+       on core_trim_step.
+     - faults of both configurations.
+   * - 20
+     - The command benches would have kept simulating the schematic core.
+     - signoff hands a command bench only the cells it lists, and the fixture includes
+       circuits/core.spice.
+     - high
+     - trim, drift and function list core, the deck takes the core only from signoff's
+       netlist and drops the fixture's include, and a netlist without core stops the bench.
+     - pytest of ``deck`` with and without core in the netlist; the report's netlist column.
+   * - 21
+     - The planned layout fault was wrong about LVS.
+     - A unit drawn at its neighbour's length moves its step by 0.03%, which no row sees.
+     - medium
+     - The layout fault draws the units' lengths in reverse order (the step at count 63
+       becomes 4.8%), with one entry on lvs and one on core_trim_step.
+     - faults of signoff/core.toml.
+   * - 22
+     - The model's agreement would have been an identity.
+     - Parameters taken from the macro's own operating point give Ohm's law at M2's
+       source.
+     - high
+     - The model takes only device behaviour from its own block simulations. Pending
+       with the model.
+     - model_agreement, pending.
+   * - 23
+     - Decap fill would leak unseen, and the supply bench sat at the wrong code.
+     - A decap_8 leaks 0.66 nA at tt, and the reset code reads 6.5% below the trimmed
+       macro.
+     - medium
+     - The supply bench runs at code +3, the code that the production trim keeps at tt,
+       and stops if output 1 is not within 2% of 20 nA. The flow's fill without decap
+       cells is pending with the flow.
+     - supply bench (supply_current); the flow rows, pending.
+   * - 24
+     - The CI time record overstated CPU time.
+     - Run-folder times gave 181 CPU-minutes against 78.7 of process time.
+     - low
+     - The Makefile runs each configuration under ``volbias.runtime``, which records the
+       CPU time of its processes and everything they waited for, and doc/cpu_time.rst is
+       written from that record.
+     - the CPU time record of the clean-clone run, and its pytest cases.

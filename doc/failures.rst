@@ -1,10 +1,17 @@
+===============
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and its fix.
-Every figure is from the schematic. Figures of the failing versions come from ngspice runs
-of those versions at the three sign-off corners, made outside the benches and not kept.
-Figures of the fixed design name their bench and come from the CI run of commit db24f08.
+Each entry is a failure met while the macro was built, with its cause and its fix. The
+first group was met in the first cut at typical, the second while the corners, the
+untrimmed mismatch and the drawn core were closed. Figures of the failing versions come
+from ngspice runs of those versions at the three sign-off corners, made outside the
+benches or with ``signoff sim`` on the working tree, and not kept. In the first group,
+figures of the fixed design name their bench and come from the schematic in the CI run of
+commit db24f08; in the second, they come from the runs that each entry names.
+
+First cut
+=========
 
 Core steps above 2% and spread wider than the range
 ----------------------------------------------------
@@ -89,3 +96,94 @@ with the latest solution whenever gmin stepping was needed, and the same trim ta
 A signoff check on the core bench refused a change of 0.3 mV in the cascode bias against
 a 15 mV limit, as a figure that seemed to lack its unit's prefix. The figure is real, so
 the bench lists it under as_printed.
+
+Corners, mismatch and the drawn core
+====================================
+
+Untrimmed spare counts at the edge of the budget
+------------------------------------------------
+
+With 30 fixed seeds the spare counts at slow_cold reached the limit of 2, and another
+draw of 30 seeds reached 1. A 200-seed run of the untrimmed output at tt with ideal
+thermometer lines (``signoff``'s mismatch models, the decoder left out) put its sigma at
+1.80%, of which the core's PMOS mirror and the bank's copy of it were 1.37%, M1 and M2
+0.97% and the bank's reference against sink 1 0.62%, each found by enlarging one group
+alone. With nominal spares of 5 (slow_cold) and 6 (fast_hot) and a spare count's sigma
+of 1.2 counts, the margin was about 2.5 sigma.
+
+Fix, in one attempt: every PMOS copy of vbp went from 2/20 to 4/40 in 2 um fingers, the
+M1 and M2 units from 4/10 to 8/20, and the bank's reference and sinks from 2.5/140 to
+3.5/200. The same 200-seed run then gave 0.97% at tt, 1.09% at slow_cold and 0.80% at
+fast_hot. The larger bank gates leak 1.2 nA at fast_hot, which lowers the untrimmed
+output there by 3.5% and widens the fast end's spare. The string's base went from 1.83
+to 1.78 Mohm to centre the two ends, which now stand 6 counts from each end at slow_cold
+and fast_hot. The spare count's sigma is 0.64 counts at slow_cold, so the nominal spare
+less 4 sigma is 3.4.
+
+Core loop peaking with the larger M1 and M2
+-------------------------------------------
+
+Four times the gate area of M1 and M2 lowered the pole at vbn by as much, and with the
+0.6 pF at x the closed-loop response peaked by 6.5 dB at tt and 8.5 dB at slow_cold
+(stability bench). 1.35 pF left 3.9 dB and 2.4 pF 1.2 dB at slow_cold.
+
+Fix: 3.75 pF of MIM (50 by 50 um) at x, which leaves 0.04 dB on the schematic.
+
+M1 cascode in triode at fast_hot
+--------------------------------
+
+With the 8/20 units, vbn fell to 48 mV at fast_hot, the follower held x only 0.27 V
+above ground, and the M1 cascode kept 42 mV of VDS. M1's VDS then followed x, and M1 and
+M2 differed by 23.7 mV against the 15 mV of the row core_vds_match. The first core had
+the same weakness with a little more room (12.1 mV).
+
+Fix: the follower and its diode became 0.3/60, which lifts x by 120 mV. The M1 cascode
+now keeps 0.15 V and M1 and M2 differ by 11 mV at fast_hot.
+
+Start-up slowed by the compensation capacitor
+---------------------------------------------
+
+With 3.75 pF at x, output 1 settled in 702 to 783 us at slow_cold against 218 us before.
+The kick pulled vbp down and pushed vbn up, but x had to be charged by the M1 branch's
+own few nanoamperes once the kick was over, and output 1 first rose to 8.6 nA, fell back
+to 6 nA and only then settled.
+
+Fix: the second injector charges x instead of vbn, so the core's port list gained x.
+Output 1 then settled in 327 us at slow_cold, and in 381 us at the lowest code.
+
+Bank copy 6% low against the drawn core
+---------------------------------------
+
+With the core extracted, output 1 read 5.8% below the schematic at the same code while
+V_R was the same to 0.01 mV. The core's mirror was drawn in 2 um fingers and the bank's
+copy was a single 4 um device, whose narrower-width threshold shift left it 3 mV short
+of VSG.
+
+Fix: every PMOS on vbp, in the schematics of the core and the bank and in the core
+bench's copy, is written in 2 um fingers as drawn. Schematic and extracted outputs now
+agree within 0.01%.
+
+Layout builds broke each other
+------------------------------
+
+Two fault builds that ran ``make layout`` at once failed in the kit's PCell library,
+which writes its preprocessed modules to the temp folder under fixed names and deletes
+them after loading. Each KLayout run now gets a temp folder of its own.
+
+Dips to 0 V stop the transient
+------------------------------
+
+A supply dip to exactly 0 V for 1 ms stopped ngspice with a timestep too small at the
+decoder's outputs. The crossings take that dip to 1 mV, where every run completes.
+
+Codes sweeps and gmin stepping
+------------------------------
+
+A codes sweep at slow_cold took 52 s of CPU, 23 of its 64 points through gmin stepping
+after singular-matrix warnings at the string's nodes. With the decoder's lines replaced
+by ideal sources for a test, the same sweep needed 758 iterations against 16,489 and no
+gmin stepping after the first point, so the decoder's gates, not the string, stall the
+Newton iterations when the bus changes. Raising itl2 to 100 and to 200, finer steps
+between codes and a transient sweep were tried and none was faster (the transient took
+81 s and had not settled). The sweep is kept as it is, and the CPU time record shows its
+share.

@@ -88,8 +88,8 @@ def test_deck_sets_code_and_keeps_corner():
 
 def test_deck_takes_core_from_the_netlist_only():
     text = macro.deck({"name": "tt", "header": "", "netlist": CORE_NETLIST}, "vdd vdd 0 1.2")
-    assert ".include circuits/core.spice" not in text
-    assert ".include circuits/volbias.spice" in text
+    assert "circuits/core.spice" not in text
+    assert f".include {macro.ROOT}/circuits/volbias.spice" in text
     assert text.lower().count(".subckt core ") == 1
 
 

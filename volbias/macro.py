@@ -21,7 +21,29 @@ def included_cell(line):
     return match.group(1) if match else None
 
 
-def deck(corner, supply, code=RESET_CODE, nodeset=""):
+GROUND = ("0", "vss")
+
+
+def grounded(netlist):
+    """The netlist with every capacitor between two signal nodes split into one to ground at each."""
+    lines = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            lines.append(line)
+            continue
+        if len(words) < 4:
+            raise NgspiceError(f"cannot read the capacitor line {line!r}")
+        name, first, second, rest = words[0], words[1], words[2], " ".join(words[3:])
+        if first in GROUND or second in GROUND:
+            lines.append(line)
+        else:
+            lines += [f"{name} {first} vss {rest}", f"{name}_b {second} vss {rest}"]
+    return "\n".join(lines)
+
+
+def deck(corner, supply, code=RESET_CODE, nodeset="", static=False):
+    """A deck of the whole macro; static decks hold no coupling capacitors, which no DC solution sees."""
     fixture = FIXTURE.read_text()
     if CODE_SOURCE not in fixture:
         raise NgspiceError(f"{FIXTURE} has no line '{CODE_SOURCE}'")
@@ -31,12 +53,13 @@ def deck(corner, supply, code=RESET_CODE, nodeset=""):
     missing = [name for name in REQUIRED_CELLS if name not in cells]
     if missing:
         raise NgspiceError(f"the netlist defines no {', '.join(missing)}: list it in the bench's cells")
-    lines = [line for line in fixture.splitlines() if included_cell(line) not in cells]
+    lines = [line.replace(".include circuits/", f".include {ROOT}/circuits/")
+             for line in fixture.splitlines() if included_cell(line) not in cells]
 
     return "\n".join([
         f"volbias at {corner['name']}",
         corner["header"],
-        corner["netlist"],
+        grounded(corner["netlist"]) if static else corner["netlist"],
         "\n".join(lines).replace(CODE_SOURCE, f"vcode code 0 {code}"),
         supply,
         nodeset,
@@ -51,7 +74,6 @@ class Macro:
         self.session = session
         self.corner = corner
         self.state = {"code": RESET_CODE, "vdd": corner["vdd"], "temp": None, "hold": corner["vdd"] / 2}
-        self.session.command(f"setcs sourcepath = ( {ROOT} )")
         self._load()
         self._op()
         self._load(self._nodeset())
@@ -61,8 +83,10 @@ class Macro:
         return self.state["code"]
 
     def _load(self, nodeset=""):
+        # operating points only, so the extracted core's coupling capacitors, which slow the
+        # sparse solver 2.7 times and change no DC solution, go to ground
         supply = f"vdd vdd 0 {self.state['vdd']}"
-        self.session.load(deck(self.corner, supply, code=self.state["code"], nodeset=nodeset))
+        self.session.load(deck(self.corner, supply, code=self.state["code"], nodeset=nodeset, static=True))
         if self.state["temp"] is not None:
             self.session.command(f"option temp={self.state['temp']}")
         for k in range(1, 5):
