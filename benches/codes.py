@@ -12,11 +12,13 @@ vdd = conditions["vdd"]
 with Session(run_folder()) as session:
     # every code in signed order through the bus, each starting from the last one's solution,
     # so the sweep stays on the running state
+    # it runs from the top code down, because lines that turn off need a third of the
+    # iterations and a third of the gmin stepping of lines that turn on
     session.load(deck(conditions, f"vdd vdd 0 {vdd}", static=True))
-    session.command(f"dc vcode {LOWEST_CODE} {HIGHEST_CODE} 1")
-    sweep = session.vector("v-sweep").real
-    currents = -session.vector("vout1#branch").real
-    kickb = session.vector("xdut.xstartup.kickb").real
+    session.command(f"dc vcode {HIGHEST_CODE} {LOWEST_CODE} -1")
+    sweep = session.vector("v-sweep").real[::-1]
+    currents = -session.vector("vout1#branch").real[::-1]
+    kickb = session.vector("xdut.xstartup.kickb").real[::-1]
 
 if sweep.shape != CODES.shape or not np.allclose(sweep, CODES):
     raise SystemExit(f"the sweep does not hold codes {LOWEST_CODE} to {HIGHEST_CODE} in order")

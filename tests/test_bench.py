@@ -132,3 +132,25 @@ def test_operating_point_refuses_rows_or_stalled_core(tmp_path, rows):
 def test_operating_point_without_a_column_raises(tmp_path):
     with pytest.raises(ValueError):
         bench.operating_point(write_point(tmp_path / "op.txt", ["2e-08 1.2 1.2 7"]), ["iout2"])
+
+
+def test_grounded_splits_only_coupling_capacitors():
+    netlist = "\n".join([".subckt core vdd vss a b", "C1 a b 2f", "C2 a vss 3f", "c3 0 b 4f", "R1 a b 1k", ".ends core"])
+    lines = macro.grounded(netlist).splitlines()
+    assert "C1 a vss 2f" in lines and "C1_b b vss 2f" in lines
+    assert "C2 a vss 3f" in lines and "c3 0 b 4f" in lines and "R1 a b 1k" in lines
+    assert not any(line.split()[1:3] == ["a", "b"] for line in lines if line.startswith("C"))
+
+
+def test_static_deck_holds_no_coupling_capacitor():
+    netlist = CORE_NETLIST.replace(".ends core", "Cw0 vdd vss 1f\nCw1 vbn x 2f\n.ends core")
+    corner = {"name": "tt", "header": "", "netlist": netlist}
+    assert "Cw1 vbn x 2f" in macro.deck(corner, "vdd vdd 0 1.2")
+    static = macro.deck(corner, "vdd vdd 0 1.2", static=True)
+    assert "Cw1 vbn x 2f" not in static
+    assert "Cw1 vbn vss 2f" in static and "Cw1_b x vss 2f" in static and "Cw0 vdd vss 1f" in static
+
+
+def test_grounded_refuses_a_short_capacitor_line():
+    with pytest.raises(NgspiceError):
+        macro.grounded("C1 a b")
