@@ -42,6 +42,11 @@ def grounded(netlist):
     return "\n".join(lines)
 
 
+# a first guess near the running state, because an operating point of a self-biased core
+# from nothing can land on its zero-current state
+RUNNING_GUESS = ".nodeset v(xdut.vbp)={vdd - 0.4} v(xdut.vbn)=0.1 v(xdut.x)=0.5"
+
+
 def deck(corner, supply, code=RESET_CODE, nodeset="", static=False):
     """A deck of the whole macro; static decks hold no coupling capacitors, which no DC solution sees."""
     fixture = FIXTURE.read_text()
@@ -62,9 +67,20 @@ def deck(corner, supply, code=RESET_CODE, nodeset="", static=False):
         grounded(corner["netlist"]) if static else corner["netlist"],
         "\n".join(lines).replace(CODE_SOURCE, f"vcode code 0 {code}"),
         supply,
-        nodeset,
+        nodeset or (RUNNING_GUESS if static else ""),
         ".end",
     ])
+
+
+def nodeset(session, index=0):
+    """Nodesets of every node voltage at one point of the current plot."""
+    values = []
+    for name in session.names():
+        if re.fullmatch(r"[\w.]+", name) and name not in ("0", "code", "unsigned", "v-sweep"):
+            values.append(f"v({name})={session.vector(name).real[index]:.6g}")
+    if not values:
+        raise NgspiceError("the plot has no node voltages")
+    return ".nodeset " + "\n+ ".join(values)
 
 
 class Macro:
@@ -93,13 +109,7 @@ class Macro:
             self.session.alter(f"vout{k}", self.state["hold"])
 
     def _nodeset(self):
-        values = []
-        for name in self.session.names():
-            if re.fullmatch(r"[\w.]+", name) and name not in ("0", "code", "unsigned"):
-                values.append(f"v({name})={self.session.vector(name)[0]:.6g}")
-        if not values:
-            raise NgspiceError("the operating point has no node voltages")
-        return ".nodeset " + "\n+ ".join(values)
+        return nodeset(self.session)
 
     def _op(self):
         lines = self.session.op()
