@@ -36,10 +36,12 @@ xmn2k vbp vcn m2d vss sg13_lv_nmos w=16u l=4u ng=8
 
 * level-shifted diode
 * m1 vgs is only 50 to 140 mV, so the diode closes through a two-vgs follower from the cascode drain
-* 0.3/60 lifts x to 0.39 V at fast_hot, which leaves the m1 cascode 0.15 V of vds
+* 0.3/60 lifts x to 0.31 V at ff, 70 C and wcs passives, which leaves the m1 cascode 0.12 V of vds
 xmnf vdd x fy vss sg13_lv_nmos w=0.3u l=60u
 xmnf2 fy fy vbn vss sg13_lv_nmos w=0.3u l=60u
-xmns vbn vbn vss vss sg13_lv_nmos w=2u l=10u
+* 4/20 shares m1's length, so its current tracks m1's where vbn falls to 27 mV (ff, 70 C,
+* wcs passives) and the follower still lifts x enough for the m1 cascode
+xmns vbn vbn vss vss sg13_lv_nmos w=4u l=20u
 * 3.75 pF makes x the loop's dominant pole below the one that m1 and m2's gates put at vbn
 * x is a port so that the start-up can charge this cap
 xcx x vss cap_cmim w=50u l=50u

@@ -194,7 +194,7 @@ rows = [
     [Strip("ptap1", "vss", TIE_LENGTH)],
     tapped("ptap1", [nmos(0.3, 60, "vdd", "x", "fy"), nmos(0.3, 60, "fy", "fy", "vbn")]),
     [Strip("ptap1", "vss", TIE_LENGTH)],
-    tapped("ptap1", [nmos(0.5, 80, "nc", "nc", "vss"), nmos(2, 10, "vbn", "vbn", "vss"),
+    tapped("ptap1", [nmos(0.5, 80, "nc", "nc", "vss"), nmos(4, 20, "vbn", "vbn", "vss"),
                      nmos(2, 10, "vcp", "vbn", "vss")]),
     *[tapped("ptap1", [unit(row, column) for column in range(5)]) for row in range(5)],
     tapped("ptap1", [nmos(1, 4, "vcn", "vcn", "nc"), nmos(16, 4, "vbp", "vcn", "m2d", fingers=8),

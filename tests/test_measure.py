@@ -16,6 +16,7 @@ from volbias.measure import (
     settling,
     spare_codes,
     spare_ends,
+    vds_figures,
     steps_pct,
     supply_current,
     window_mean,
@@ -335,3 +336,30 @@ def test_emit_rejects(capsys, name, value):
     with pytest.raises(ValueError):
         emit(name, value)
     assert capsys.readouterr().out == ""
+
+
+# core operating point
+
+def test_vds_figures_known_answer():
+    # 4 ut at 27 C is 103.4 mV, so 0.2 V of vds leaves 46.6 mV over 4 ut + 50 mV
+    margin, match = vds_figures(0.2, 0.26, 0.06, 27)
+    assert margin == pytest.approx(46.56, abs=0.05)
+    assert match == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vds_figures_both_orders():
+    assert vds_figures(0.25, 0.33, 0.06, 27) == pytest.approx(vds_figures(0.27, 0.31, 0.06, 27)[:1] + (20.0,), abs=1e-6)
+    low_m1 = vds_figures(0.20, 0.30, 0.06, 27)
+    low_m2 = vds_figures(0.24, 0.26, 0.06, 27)
+    assert low_m1[0] == pytest.approx(low_m2[0])
+    assert low_m1[1] == pytest.approx(40.0) and low_m2[1] == pytest.approx(40.0)
+
+
+def test_vds_figures_hot_has_less_margin():
+    assert vds_figures(0.2, 0.26, 0.06, 70)[0] < vds_figures(0.2, 0.26, 0.06, 0)[0]
+
+
+@pytest.mark.parametrize("temp", [-273.15, 1000.0])
+def test_vds_figures_refuses_kelvin_or_garbage(temp):
+    with pytest.raises(ValueError):
+        vds_figures(0.2, 0.26, 0.06, temp)

@@ -71,6 +71,18 @@ def settling(time, value, tolerance=0.05, window=0.5e-3):
     return float(settle), final, float(100 * slope / abs(final) * 1e-3)
 
 
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+
+def vds_figures(m1_drain, m2_drain, m2_source, temp_c):
+    """M1 and M2's VDS margin over 4 UT + 50 mV and their difference, both in mV."""
+    if not -60 < temp_c < 200:
+        raise ValueError(f"temperature {temp_c} C is out of any corner")
+    thermal = BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    m1, m2 = m1_drain, m2_drain - m2_source
+    return (min(m1, m2) - 4 * thermal - 0.05) * 1e3, abs(m1 - m2) * 1e3
+
+
 def steps_pct(currents):
     currents = _values(currents, "currents", 2)
     if np.any(currents <= 0):
