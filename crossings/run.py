@@ -31,8 +31,10 @@ The three sign-off corners pair slow transistors with cold, low supply and high-
 passives, and fast ones with hot, high supply and low-resistance passives. The runs below
 take each block's bench once, outside CI, at the crossings that those corners leave out,
 and run the start-up at the ends of the trim code, from slow ramps and after supply dips.
-Every figure comes from the schematic of the macro at commit {commit}, run as the command
-above each block shows. A row that a run misses, and a run that fails, is listed as printed.
+Every figure comes from the macro at commit {commit}, with its core extracted from the drawn
+layout and the other blocks as schematics, run as the command above each block shows.
+A row that a run misses, and a run that fails, is listed as printed. The drawn core is also
+held to its own rows at these four corners in every CI run (signoff/core.toml).
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -79,7 +81,18 @@ def run(label, benches, corners, settings, cores):
     result = subprocess.run(line, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (OUT / f"{label}.log").write_text(text)
+    (OUT / f"{label}.status").write_text(f"{result.returncode}\n")
     return line, result.returncode, text
+
+
+def recorded(label, benches, corners, settings, cores):
+    line = command(label, benches, corners, settings, cores)
+    try:
+        status = int((OUT / f"{label}.status").read_text())
+        text = (OUT / f"{label}.log").read_text()
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"no complete record of {label} in {OUT}: {error}")
+    return line, status, text
 
 
 def kept(text):
@@ -95,7 +108,7 @@ def kept(text):
 def section(label, about, line, status, text):
     shown = " ".join(line).replace(f"-j {line[line.index('-j') + 1]} ", "")
     missed = [entry for entry in kept(text) if entry.startswith("row ") and ", missed" in entry]
-    failed = [entry for entry in kept(text) if "ngspice:" in entry or "error" in entry.lower()]
+    failed = [entry for entry in kept(text) if re.search(r"ngspice:|exited with|runs? failed|Traceback", entry)]
     title = label.replace("_", " ").capitalize()
     parts = [title, "-" * len(title), "", about, "", ".. code-block:: none", "", f"   {shown}", ""]
     verdict = "The run failed (exit status {status})." if status else "The run completed."
@@ -105,21 +118,28 @@ def section(label, about, line, status, text):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        raise SystemExit("usage: python3 crossings/run.py OUTPUT")
+    # --recorded writes the document again from the logs of the last runs, without running them
+    if len(arguments) not in (1, 2) or arguments[1:] not in ([], ["--recorded"]):
+        raise SystemExit("usage: python3 crossings/run.py OUTPUT [--recorded]")
+    step = recorded if arguments[1:] else run
     cores = max(1, min(8, os.cpu_count() or 1))
     OUT.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    if step is run:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+        (OUT / "commit").write_text(f"{commit or 'unknown'}\n")
+    elif not (OUT / "commit").is_file():
+        raise SystemExit(f"no record of the commit in {OUT}")
+    commit = (OUT / "commit").read_text().strip()
 
     sections = []
     worst = 0
     for label, about, benches, corners, settings in GROUPS:
-        line, status, text = run(label, benches, corners, settings, cores)
+        line, status, text = step(label, benches, corners, settings, cores)
         worst = worst or status
         sections.append(section(label, about, line, status, text))
         print(f"{label}: exit {status}", file=sys.stderr)
 
-    Path(arguments[0]).write_text(HEADER.format(commit=commit or "unknown") + "\n".join(sections))
+    Path(arguments[0]).write_text(HEADER.format(commit=commit) + "\n".join(sections))
     return worst
 
 

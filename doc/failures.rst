@@ -140,6 +140,34 @@ the same weakness with a little more room (12.1 mV).
 Fix: the follower and its diode became 0.3/60, which lifts x by 120 mV. The M1 cascode
 now keeps 0.15 V and M1 and M2 differ by 11 mV at fast_hot.
 
+M1 cascode in triode with fast transistors and slow passives
+------------------------------------------------------------
+
+The crossing of ff transistors at 70 C and 1.3 V with wcs passives (ff_wcs) held the
+current near 19 nA while vbn fell to 27 mV. The diode under the follower, a 2/10 device
+at vbn, then ran out of VDS and carried only 2.5 nA, x sat at 0.26 V and the M1 cascode
+kept 76 mV. M1 and M2 differed by 16.3 mV against the 15 mV of core_vds_match (core
+bench in the crossings). A narrower follower (0.15/60) changed nothing there, because its
+threshold falls with its width, and a diode of M1's own size (8/20) lifted x at ss and
+bcs passives to 0.96 V, which leaves the PMOS cascode 40 mV at 1.1 V.
+
+Fix: the diode became 4/20, M1's length, so its current tracks M1's. At ff_wcs x is now
+0.31 V, the M1 cascode keeps 0.12 V and M1 and M2 differ by 13.2 mV, while the PMOS
+cascode keeps 0.2 V at ss_bcs. The drawn core is held to core_vds_match and
+core_headroom at the four crossings in its own configuration (rows drawn_vds_match and
+drawn_headroom).
+
+A sweep point dropped to the zero-current state
+-----------------------------------------------
+
+One of 30 seeds at slow_cold returned 0.02 nA at code -21 of a codes sweep, with the
+codes on either side running. Gmin stepping at that point starts from a large
+conductance on every node, which pulls the self-biased core into its zero-current
+state. The DC benches now take their first operating point from a guess near the
+running state (vbp 0.4 V below vdd, vbn 0.1 V, x 0.5 V), and the codes bench solves any
+code that lands off the running state again from its running neighbour's solution and
+prints how many it solved again (solved_again).
+
 Start-up slowed by the compensation capacitor
 ---------------------------------------------
 
