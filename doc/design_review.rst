@@ -170,9 +170,12 @@ flow name what is still pending, which signoff/pending also lists.
        sigma of 1.2 counts against nominal spares of 5 and 6.
      - high
      - Matching area where it was cheapest (PMOS copies of vbp 4/40, M1 and M2 units
-       8/20, bank 3.5/200) halved the untrimmed sigma to 0.8 to 1.1%, and the base was
-       centred so that slow_cold and fast_hot stand 6 counts from their ends. The nominal
-       spare less 4 sigma is 3.4 counts at slow_cold. The codes bench prints both ends.
+       8/20, bank 3.5/200) halved the untrimmed sigma, and the base was centred so that
+       slow_cold and fast_hot stand 6 counts from their ends. In the clean-clone CI run
+       of commit 903d1df (extracted core) the 30-seed sigma of the untrimmed output was
+       0.90% at slow_cold and 0.60% at fast_hot, so the nominal spare less 4 sigma is 3.9
+       and 4.6 counts, and the fewest spare counts of any seed were 4. The codes bench
+       prints both ends.
      - codes bench with 30 seeds at every corner (untrimmed_mismatch); the model's yield
        over 1000 dies is pending with the model.
    * - 19
@@ -222,5 +225,9 @@ flow name what is still pending, which signoff/pending also lists.
      - low
      - The Makefile runs each configuration under ``volbias.runtime``, which records the
        CPU time of its processes and everything they waited for, and doc/cpu_time.rst is
-       written from that record.
+       written from that record. The DC benches drop the extracted core's coupling
+       capacitors to ground, which no DC solution sees and which had slowed the sparse
+       solver 2.7 times, and the codes sweep runs from the top code down. The clean-clone
+       .ci/run of commit 903d1df took 90.2 CPU-minutes under /usr/bin/time (12.6 minutes
+       on 8 cores).
      - the CPU time record of the clean-clone run, and its pytest cases.

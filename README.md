@@ -4,8 +4,8 @@ volbias is a trimmed 20 nA current reference and bias-distribution hard macro fo
 always-on domain of a chip on IHP SG13G2. It runs from 1.1 to 1.3 V over 0 to 70 C and
 sinks four 20 nA currents. A subthreshold beta multiplier sets the current as
 I = V_R / R with V_R close to UT ln 8, across an rhigh string of 63 graded units. Unit k
-is a fixed share of the resistance left below it, so every count of the trim raises the
-current by the same 1.7% at every corner and temperature. A 6-bit trim bus is decoded
+is a fixed share of the resistance left above it, so every count of the trim raises the
+current by the same 1.7% at every corner and temperature. The 6-bit trim code is decoded
 into 63 thermometer lines, so every step is monotonic whatever the units' mismatch.
 A cascoded NMOS mirror bank copies the core current to the four outputs.
 
@@ -13,20 +13,22 @@ A cascoded NMOS mirror bank copies the core current to the four outputs.
  trim[5:0] --> trim_decoder --t1..t63--+
                                        v
            startup --kick--> core (M1, M2 = 8 x M1, PMOS mirror) --vbp, vcp--> mirror_bank --> iout1..iout4
-              ^                 |                                             (reference diode, cascode
-              +----- vbp -------+  trim_array: 63 graded units + base,         bias, four cascoded sinks)
-                                   bypass switches, in M2's source
+              ^   |             |                                              (reference diode, cascode
+              |   +-- x --------+  trim_array: 63 graded units + base,          bias, four cascoded sinks)
+              +----- vbp -------+  bypass switches, in M2's source
 ```
 
-The core's M1 and M2 are 4/10 units in weak inversion. M1's diode is closed through a
-two-VGS follower from its cascode drain, so M1 and M2 sit at matched VDS of 0.25 to 0.29 V
-while their gates are at only 70 to 170 mV. The start-up circuit holds an active-low kick
-through the supply ramp, injects through two PMOS devices into vbp and vbn, and is
-released by a copy of the core's PMOS current. Once the core runs it carries no static
-current. Besides sg13_lv MOS and rhigh, two of the kit's MIM capacitors (cap_cmim) are
-used, for the core loop's 0.6 pF compensation and the start-up's 0.35 pF kick. A MOS
-capacitor would leak through its thin gate oxide, which the start-up's quiet current and
-the loop's bias cannot afford.
+The core's M1 and M2 are 8/20 units in weak inversion, drawn as one 3 x 3 common-centroid
+array. M1's diode is closed through a two-VGS follower from its cascode drain x, so M1 and
+M2 sit at matched VDS of 0.19 to 0.31 V while their gates are at only 27 to 150 mV over
+the corners and crossings. The
+follower's loop is compensated by 3.75 pF of MIM at x. The start-up circuit holds an
+active-low kick through the supply ramp, pulls vbp down and charges x through two PMOS
+devices, and is released by a copy of the core's PMOS current. Once the core runs it
+carries no static current. Besides sg13_lv MOS and rhigh, two of the kit's MIM capacitors
+(cap_cmim) are used, for the loop's compensation and the start-up's 0.35 pF kick, because
+a MOS capacitor would leak through its thin gate oxide. Every PMOS copy of vbp is drawn
+in 2 um fingers, in the core and in the bank alike.
 
 ## Ports
 
@@ -34,53 +36,94 @@ the loop's bias cannot afford.
 |---|---|---|
 | vdd | supply | 1.1 to 1.3 V |
 | vss | ground | substrate and every resistor body |
-| trim0 to trim5 | input | trim bus b, trim0 is the least significant bit; count c = b XOR 36, so b = 0 is the untrimmed count 36 |
+| trim0 to trim5 | input | trim code, two's complement from -32 to +31, trim5 the sign bit; count = code + 32, so the reset code 0 is count 32 |
 | iout1 to iout4 | output | 20 nA sinks, held by their loads between 0.3 V and vdd - 0.3 V |
 
-The top subcircuit is `.subckt volbias vdd vss trim0 trim1 trim2 trim3 trim4 trim5 iout1 iout2 iout3 iout4`
+Stepping the code by one in signed order moves the count by one, so every step seen at
+the pins rises by about 1.7%. The top subcircuit is
+`.subckt volbias vdd vss trim0 trim1 trim2 trim3 trim4 trim5 iout1 iout2 iout3 iout4`
 in circuits/volbias.spice. The production trim reads output 1 at 1.2 V and 27 C, steps
-one count at a time from count 36 toward 20 nA until the error changes sign, and keeps
-the better of the last two counts (volbias/trim.py).
+one code at a time from the reset code toward 20 nA until the error changes sign, and
+keeps the better of the last two codes (volbias/trim.py). At tt it keeps code +3.
+
+## Layout
+
+The cell core (the beta multiplier with its trim string) is drawn by layout/core.py and
+layout/trim_array.py with the kit's PCells. It measures 142.6 by 206.6 um. The start-up,
+the mirror bank and the decoder are simulated from their netlists.
+
+![drawn core](doc/img/core_layout.png)
+
+The picture is made by `make layout-image`. From the bottom: the string of 63 units and
+20 base bars in two rows of straight 0.5 um rhigh bars at a 2.4 um pitch with end
+dummies, each switch beside its unit; the follower and diode rows; the 5 x 5 array of
+8/20 units with M1 in the centre, M2 around it and a ring of dummies; the NMOS cascodes
+beside the 50 by 50 um MIM; the PMOS cascodes and the interdigitated PMOS mirror.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the whole
-`signoff run signoff/volbias.toml` that `.ci/run` made on a clean clone of commit db24f08,
-at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, wcs passives) and
-fast_hot (ff, 1.3 V, 70 C, bcs passives). The verdict of that run is SIGNOFF OPEN,
-with the model and the decoder flow pending. Ranges run from the least to the greatest
-value over the corners and seeds, and the last column names where the worst one fell.
-The tightest margin is the spare range at slow_cold under mismatch, which reaches the
-limit of 2 counts at one of the 30 seeds.
+The figures below come from two runs of commit 903d1df at the corners tt (1.2 V, 27 C),
+slow_cold (ss, 1.1 V, 0 C, wcs passives) and fast_hot (ff, 1.3 V, 70 C, bcs passives),
+with 30 fixed seeds where a row has samples. The column "extracted core" is the whole
+`signoff run` that `.ci/run` made on a clean clone with an empty HOME, in which the core
+is extracted from its layout (capacitance only) and the start-up, the bank and the
+decoder are simulated from their netlists. Its verdict is SIGNOFF OPEN, with the model
+and the decoder flow pending. The column "schematic" is
+`signoff sim signoff/volbias.toml` of every bench with `--schematic` in the work tree
+at the same commit. Ranges run from the least to the greatest value over the corners
+and seeds, and the last column names where the worst extracted figure fell.
 
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| function_typical | -3 to 3 % | +0.27 % | tt |
-| function | -3 to 3 % | -0.43 to +0.82 % | fast_hot |
-| trimmed_output | -3 to 3 % | -0.35 to +1.05 % | fast_hot, 27 C |
-| trimmed_output_mismatch | -3 to 3 % | -1.20 to +1.09 % | slow_cold seed 24, 27 C |
-| drift | -25 to 35 % | -14.5 to +26.8 % | slow_cold |
-| trim_step | 0.5 to 2 % | 1.69 to 1.71 % | tt |
-| trim_step_mismatch | 0.5 to 2 % | 1.59 to 1.84 % | tt seed 18 |
-| untrimmed | at least 2 counts | 5 | slow_cold |
-| untrimmed_mismatch | at least 2 counts | 2 | slow_cold seed 12 |
-| mismatch_out2 to mismatch_out4 | sigma at most 1 % | 0.69, 0.48, 0.63 % | tt, 30 seeds |
-| startup | at most 1000 us | 218 us | slow_cold |
-| startup_quiet | at most 0.2 nA | 0.0085 nA | fast_hot |
-| supply_current | at most 150 nA | 107.9 nA | tt |
-| noise (stretch) | at most 1 % | 0.116 % | slow_cold |
-| decoder_bench, decoder_reset | 0 | 0 failures, 0 unknown outputs | RTL and gate level |
-| model_agreement, yield | -3 to 3 %, at least 99 % | not built, pending |  |
-| decoder_setup, decoder_hold, decoder_routed | slack at least 0, no violations | not built, pending |  |
-| core_headroom (own row) | at least 0 mV over 4 UT + 50 mV | 77 mV | fast_hot |
-| core_vds_match (own row) | at most 15 mV | 12.1 mV | fast_hot |
-| core_cascode_bias (own row) | at most 15 mV over 1.1 to 1.3 V | 0.35 mV | fast_hot |
-| core_loop_peaking (own row) | at most 1 dB | 0 dB | every corner |
+| Row | Limit | Extracted core | Schematic | Worst at |
+|---|---|---|---|---|
+| function_typical | -3 to 3 % | +0.22 % | +0.21 % | tt |
+| function | -3 to 3 % | +0.22 to +0.30 % | +0.21 to +0.33 % | fast_hot |
+| trimmed_output | -3 to 3 % | -0.07 to +0.99 % | -0.08 to +0.99 % | fast_hot, 27 C |
+| trimmed_output_mismatch | -3 to 3 % | -1.14 to +1.08 % | -1.08 to +1.12 % | fast_hot seed 13, 27 C |
+| drift | -25 to 35 % | -14.5 to +26.7 % | -14.5 to +26.7 % | slow_cold |
+| trim_step | 0.5 to 2 % | 1.69 to 1.72 % | 1.68 to 1.72 % | tt |
+| trim_step_mismatch | 0.5 to 2 % | 1.62 to 1.85 % | 1.60 to 1.84 % | tt seed 23 |
+| untrimmed | at least 2 codes | 6 | 6 | slow_cold |
+| untrimmed_mismatch | at least 2 codes | 4 | 3 | slow_cold seed 12 |
+| mismatch_out2 to mismatch_out4 | sigma at most 1 % | 0.40, 0.34, 0.44 % | 0.50, 0.47, 0.47 % | tt, 30 seeds |
+| startup | at most 1000 us | 326 us | 346 us | slow_cold |
+| startup_quiet | at most 0.2 nA | 0.0078 nA | 0.0078 nA | fast_hot |
+| core_loop_stability | at most 1 dB | 0 dB | 0 dB | every corner |
+| supply_current | at most 150 nA | 99.7 nA | 99.8 nA | tt |
+| noise (stretch) | at most 1 % | 0.083 % | 0.083 % | slow_cold |
+| decoder_bench, decoder_reset | 0 | 0 failures, 0 unknown outputs | the same | RTL and gate level |
+| model_agreement, yield | -3 to 3 %, at least 99 % | not built, pending | | |
+| decoder_setup, decoder_hold, decoder_routed | slack at least 0, no violations | not built, pending | | |
+| core_headroom (own row) | at least 0 mV over 4 UT + 50 mV | 62.6 mV | 62.6 mV | fast_hot |
+| core_vds_match (own row) | at most 15 mV | 9.6 mV | 9.6 mV | fast_hot |
+| core_cascode_bias (own row) | at most 15 mV over 1.1 to 1.3 V | 0.28 mV | 0.32 mV | fast_hot |
+
+The untrimmed output sits 6 codes from the top end at slow_cold and 6 from the bottom end
+at fast_hot (the codes bench prints both ends). Over the 30 seeds of the extracted run its
+sigma was 0.90% at slow_cold and 0.60% at fast_hot, about 0.5 and 0.35 codes, and a
+200-seed run of the schematic with ideal thermometer lines gave 1.09% and 0.80% (design
+failures). At the larger figure, the nominal 6 spare codes less 4 sigma leave 3.4.
+
+The drawn core has its own configuration, signoff/core.toml, which judges the extracted
+core alone at the three corners and at the four crossings of doc/crossings.rst. In the
+same CI run it ended in SIGNOFF PASS.
+
+| Check or row | Limit | Result |
+|---|---|---|
+| DRC (the kit's KLayout deck) | no error | no error |
+| LVS (Magic and netgen, sizes within 1%) | match | match, 69 ports |
+| core_trim_step | 0.5 to 2 % | 1.59 to 1.72 % (ff with wcs passives) |
+| drawn_headroom (own row) | at least 0 mV | 22.0 mV (ff with wcs passives) |
+| drawn_vds_match (own row) | at most 15 mV | 13.2 mV (ff with wcs passives) |
+| core_junctions (own row) | 0 transistors without junction areas | 0 of 114 |
+| core_unit_lengths (own row) | 0 units off their length | 0 of 63 |
+| area | | 29,461 um2 |
+
+The whole `.ci/run` took 90.2 CPU-minutes, 12.6 minutes on 8 cores (doc/cpu_time.rst).
 
 ## Use
 
 The project needs the `signoff` command of this machine kind, which judges every row
-above at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
 On a fresh machine of this kind two commands do all the set-up:
@@ -88,10 +131,16 @@ On a fresh machine of this kind two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make sim` | installs the Python packages, synthesises the decoder, and runs the whole macro at typical from its supply ramp, printing the four outputs and the supply current |
-| `make test` | the same set-up, then `signoff run` on each configuration in signoff/, the pending list, and pytest |
+| `make test` | the same set-up and the layout, then `signoff run` on each configuration in signoff/ with its CPU time recorded, the pending list, and pytest |
 
-`make decoder` synthesises rtl/trim_decoder.sv into sg13g2 standard cells and writes
-build/decoder/trim_decoder.spice, which the macro simulates as the kit's transistors.
+| Other target | What it does |
+|---|---|
+| `make decoder` | synthesises rtl/trim_decoder.sv into sg13g2 cells and writes build/decoder/trim_decoder.spice, which the macro simulates as the kit's transistors |
+| `make layout` | draws the core and writes build/layout/core.gds |
+| `make layout-image` | writes doc/img/core_layout.png from that GDS |
+| `make crossings` | runs each block's bench at the crossings outside CI and writes doc/crossings.rst |
+| `make cpu-doc RUN="..."` | writes doc/cpu_time.rst from the CPU record of the last `make test` |
+
 One bench alone at one corner runs as `signoff sim signoff/volbias.toml BENCH --corner tt`.
 
 ## Files
@@ -99,10 +148,12 @@ One bench alone at one corner runs as `signoff sim signoff/volbias.toml BENCH --
 | Folder | Content |
 |---|---|
 | circuits/ | core, trim_array, startup, mirror_bank and the top volbias, one subcircuit a file |
+| layout/ | the drawing of the core and its trim string, and the script of its picture |
 | rtl/, tb/ | trim decoder and its self-checking Icarus testbench |
 | flow/ | decoder synthesis and its netlist conversion |
 | benches/ | ngspice decks, their Python posts and the Python command benches |
-| volbias/ | trim procedure, measurements, ngspice session and bench helpers |
-| signoff/ | locked limits, configuration and pending list |
+| volbias/ | trim procedure, measurements, ngspice session, bench helpers and the CPU time record |
+| crossings/ | the configuration and the runner of the crossings |
+| signoff/ | locked limits, the two configurations and the pending list |
 | tests/ | pytest, planted faults (faults/) and inputs written here (cases/) |
-| doc/ | design review table, design failures and bench run times |
+| doc/ | design review table, design failures, crossings, CPU time and the layout picture |
