@@ -114,7 +114,7 @@ same CI run it ended in SIGNOFF PASS.
 | core_trim_step | 0.5 to 2 % | 1.59 to 1.72 % (ff with wcs passives) |
 | drawn_headroom (own row) | at least 0 mV | 22.0 mV (ff with wcs passives) |
 | drawn_vds_match (own row) | at most 15 mV | 13.2 mV (ff with wcs passives) |
-| core_junctions (own row) | 0 transistors without junction areas | 0 of 114 |
+| core_junctions (own row) | 0 transistors without junction areas | 0 of 96 (18 dummies with every terminal on one net are left out) |
 | core_unit_lengths (own row) | 0 units off their length | 0 of 63 |
 | area | | 29,461 um2 |
 
