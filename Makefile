@@ -8,7 +8,7 @@ all: decoder layout
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest
 
-sim: setup decoder
+sim: setup decoder layout
 	signoff sim signoff/volbias.toml supply --corner tt
 
 CPU_RECORD := build/cpu_time.tsv

@@ -130,7 +130,7 @@ On a fresh machine of this kind two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages, synthesises the decoder, and runs the whole macro at typical from its supply ramp, printing the four outputs and the supply current |
+| `make sim` | installs the Python packages, synthesises the decoder, draws the core, and runs the whole macro at typical from its supply ramp, printing the four outputs and the supply current |
 | `make test` | the same set-up and the layout, then `signoff run` on each configuration in signoff/ with its CPU time recorded, the pending list, and pytest |
 
 | Other target | What it does |
