@@ -213,5 +213,19 @@ by ideal sources for a test, the same sweep needed 758 iterations against 16,489
 gmin stepping after the first point, so the decoder's gates, not the string, stall the
 Newton iterations when the bus changes. Raising itl2 to 100 and to 200, finer steps
 between codes and a transient sweep were tried and none was faster (the transient took
-81 s and had not settled). The sweep is kept as it is, and the CPU time record shows its
-share.
+81 s and had not settled). Sweeping from the top code down, where lines turn off, was:
+8 points through gmin stepping instead of 21, and 30 s instead of 55 s at slow_cold, with
+the same currents within 2.5e-5. The codes bench now sweeps that way.
+
+Extracted core slowed the DC benches
+------------------------------------
+
+With the core extracted, the same codes sweep took 167 s against 63 s on the schematic,
+with the same number of iterations. The extraction's 1,086 coupling capacitors tie the
+thermometer lines, the string and the core's trunks together in the sparse matrix, so
+each factorisation took 27 times as long, although no capacitor carries current at DC.
+KLU factorised fast but lost the operating point at the PSP models' noise nodes.
+
+Fix: the DC benches (codes, trim, drift and the trim in function) move every capacitor
+between two signal nodes to ground on both sides, which changes no DC solution, and the
+sweep took 62 s. The transient and AC benches keep the full extraction.
