@@ -11,7 +11,7 @@ mean = {name: window_mean(table["time"], table[name], START, STOP) for name in n
 outputs = [mean[f"iout{k}"] for k in range(1, 5)]
 idd = supply_current(mean["idd"], mean["iss"], outputs)
 
-# the deck's code must still be the trimmed one, within a step of target
+# the deck's code must still be the trimmed one, within about a step of target
 if abs(outputs[0] / TARGET - 1) > 0.02:
     raise SystemExit(f"output 1 reads {outputs[0]:.4g} A, so the deck's code is not the one the trim keeps")
 

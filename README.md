@@ -153,7 +153,7 @@ One bench alone at one corner runs as `signoff sim signoff/volbias.toml BENCH --
 | flow/ | decoder synthesis and its netlist conversion |
 | benches/ | ngspice decks, their Python posts and the Python command benches |
 | volbias/ | trim procedure, measurements, ngspice session, bench helpers and the CPU time record |
-| crossings/ | the configuration and the runner of the crossings |
+| crossings/ | the crossing corners, which the core's configuration also includes, and the configuration and runner of the crossings |
 | signoff/ | locked limits, the two configurations and the pending list |
 | tests/ | pytest, planted faults (faults/) and inputs written here (cases/) |
 | doc/ | design review table, design failures, crossings, CPU time and the layout picture |
