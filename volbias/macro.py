@@ -86,13 +86,16 @@ def nodeset(session, index=0):
 class Macro:
     """The whole macro in one ngspice process, read at operating points."""
 
-    def __init__(self, session, corner):
+    def __init__(self, session, corner, temp=None):
         self.session = session
         self.corner = corner
-        self.state = {"code": RESET_CODE, "vdd": corner["vdd"], "temp": None, "hold": corner["vdd"] / 2}
+        self.state = {"code": RESET_CODE, "vdd": corner["vdd"], "temp": temp, "hold": corner["vdd"] / 2}
         self._load()
+
+        # later readings start from this solution, unless the first one already reseeded the deck
         self._op()
-        self._load(self._nodeset())
+        if not self.reseeded:
+            self._load(self._nodeset())
 
     @property
     def code(self):
@@ -120,7 +123,8 @@ class Macro:
 
         # each operating point starts from the nodesets, and once it is far from them gmin
         # stepping takes over (3 to 20 s), so the deck is reseeded with the new solution (3 s)
-        if any("gmin stepping" in line for line in lines):
+        self.reseeded = any("gmin stepping" in line for line in lines)
+        if self.reseeded:
             self._load(self._nodeset())
         return outputs
 
@@ -149,8 +153,7 @@ class Macro:
 
 def production_trim(session, conditions):
     """Trim at 1.2 V and 27 C from the reset code with output 1 read at vdd/2, and leave the kept code set."""
-    macro = Macro(session, {**conditions, "vdd": 1.2})
-    macro.set(temp=27)
+    macro = Macro(session, {**conditions, "vdd": 1.2}, temp=27)
     result = trim(macro.read)
     macro.set(code=result.code)
     return macro, result
