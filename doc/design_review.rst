@@ -227,7 +227,8 @@ flow name what is still pending, which signoff/pending also lists.
        CPU time of its processes and everything they waited for, and doc/cpu_time.rst is
        written from that record. The DC benches drop the extracted core's coupling
        capacitors to ground, which no DC solution sees and which had slowed the sparse
-       solver 2.7 times, and the codes sweep runs from the top code down. The clean-clone
-       .ci/run of commit 903d1df took 90.2 CPU-minutes under /usr/bin/time (12.6 minutes
-       on 8 cores).
+       solver 2.7 times, and the codes sweep runs from the top code down. Three clean-clone
+       runs of .ci/run took 90.2, 102.5 and 99.5 CPU-minutes under /usr/bin/time (12.6 to
+       14.4 minutes on 8 cores), so the aim of 100 is not held with margin and stays
+       pending (ci_time).
      - the CPU time record of the clean-clone run, and its pytest cases.

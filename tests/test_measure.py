@@ -348,10 +348,10 @@ def test_vds_figures_known_answer():
 
 
 def test_vds_figures_both_orders():
-    assert vds_figures(0.25, 0.33, 0.06, 27) == pytest.approx(vds_figures(0.27, 0.31, 0.06, 27)[:1] + (20.0,), abs=1e-6)
+    # m1 the lower in the first case, m2 in the second: the margin follows the lower one
     low_m1 = vds_figures(0.20, 0.30, 0.06, 27)
     low_m2 = vds_figures(0.24, 0.26, 0.06, 27)
-    assert low_m1[0] == pytest.approx(low_m2[0])
+    assert low_m1[0] == pytest.approx(low_m2[0]) == pytest.approx(46.54, abs=0.05)
     assert low_m1[1] == pytest.approx(40.0) and low_m2[1] == pytest.approx(40.0)
 
 

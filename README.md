@@ -118,7 +118,10 @@ same CI run it ended in SIGNOFF PASS.
 | core_unit_lengths (own row) | 0 units off their length | 0 of 63 |
 | area | | 29,461 um2 |
 
-The whole `.ci/run` took 90.2 CPU-minutes, 12.6 minutes on 8 cores (doc/cpu_time.rst).
+The whole `.ci/run` took 90.2 CPU-minutes in that run (12.6 minutes on 8 cores). Two later
+clean-clone runs of the same benches, of commits 484eda7 and ba01ad3, took 102.5 and 99.5
+CPU-minutes and gave the same extracted figures, so the aim of 100 CPU-minutes stays on the
+pending list (doc/cpu_time.rst).
 
 ## Use
 
