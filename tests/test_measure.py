@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from volbias import measure
 from volbias.measure import (
     drift_pct,
     emit,
@@ -363,3 +364,29 @@ def test_vds_figures_hot_has_less_margin():
 def test_vds_figures_refuses_kelvin_or_garbage(temp):
     with pytest.raises(ValueError):
         vds_figures(0.2, 0.26, 0.06, temp)
+
+
+def test_output_voltage_worst_change_keeps_its_sign():
+    voltage = np.linspace(0.2, 1.0, 41)
+    falling = 20e-9 * np.where(voltage < 0.6, 1 + 0.02 * (voltage - 0.6), 1 + 0.005 * (voltage - 0.6))
+    assert measure.output_voltage_pct(voltage, falling, 1.2) == pytest.approx(-0.6, rel=1e-6)
+    rising = 20e-9 * np.where(voltage < 0.6, 1 + 0.002 * (voltage - 0.6), 1 + 0.02 * (voltage - 0.6))
+    assert measure.output_voltage_pct(voltage, rising, 1.2) == pytest.approx(0.6, rel=1e-6)
+
+
+def test_output_voltage_reads_only_inside_the_window():
+    voltage = np.linspace(0.2, 1.0, 41)
+    current = 20e-9 * (1 + 0.01 * np.maximum(voltage - 0.56, 0))
+    current[voltage > 0.8 + 1e-9] = 40e-9
+    assert measure.output_voltage_pct(voltage, current, 1.1) == pytest.approx(0.24, rel=1e-6)
+
+
+@pytest.mark.parametrize("voltage, current, vdd", [
+    (np.linspace(0.4, 1.0, 31), np.full(31, 20e-9), 1.2),
+    (np.linspace(0.2, 0.8, 31), np.full(31, 20e-9), 1.2),
+    (np.linspace(0.2, 1.0, 41), np.full(41, -20e-9), 1.2),
+    (np.linspace(0.2, 1.0, 41), np.full(40, 20e-9), 1.2),
+])
+def test_output_voltage_bad_sweep_fails(voltage, current, vdd):
+    with pytest.raises(ValueError):
+        measure.output_voltage_pct(voltage, current, vdd)

@@ -153,6 +153,19 @@ def supply_current(idd, iss, outputs, tolerance_a=0.5e-9, tolerance_rel=0.01):
     return idd
 
 
+def output_voltage_pct(voltage, current, vdd, margin=0.3):
+    """Largest change of an output current from 0.3 V to vdd - 0.3 V against its value at vdd / 2."""
+    voltage, current = _waveform(voltage, current)
+    if not voltage[0] <= margin < vdd - margin <= voltage[-1]:
+        raise ValueError(f"sweep {voltage[0]} to {voltage[-1]} V does not cover {margin} to {vdd - margin} V")
+    if np.any(current <= 0):
+        raise ValueError("output currents must be positive")
+    inside = (voltage >= margin - 1e-9) & (voltage <= vdd - margin + 1e-9)
+    middle = np.interp(vdd / 2, voltage, current)
+    change = 100 * (current[inside] / middle - 1)
+    return float(change[np.argmax(np.abs(change))])
+
+
 def _power_law_integral(frequency, power, low, high):
     total = 0.0
     for f1, f2, p1, p2 in zip(frequency[:-1], frequency[1:], power[:-1], power[1:]):
