@@ -229,3 +229,30 @@ KLU factorised fast but lost the operating point at the PSP models' noise nodes.
 Fix: the DC benches (codes, trim, drift and the trim in function) move every capacitor
 between two signal nodes to ground on both sides, which changes no DC solution, and the
 sweep took 62 s. The transient and AC benches keep the full extraction.
+
+Model, decoder flow and datasheet
+=================================
+
+Pair block settled with M2's source junction forward biased
+-----------------------------------------------------------
+
+The first block deck of the core pair pulled M2's source down with a current equal to
+M1's. Its operating point had M2's source at -0.56 V, with 143 uA through M2's channel
+returning through the forward-biased source junction, and V_R read -562 mV. That state
+also balances the pulled node, and Newton found it from the node sets.
+
+Fix: M2's source is driven by a servo from the difference of M2's drain current and the
+bias current, so the junction current no longer enters the balance. V_R then read
+58.3 mV at tt, 27 C and 20 nA.
+
+Noise by block counted every device three times
+-----------------------------------------------
+
+ngspice lists each device's noise under its own name and, under longer names, each of
+its sources (thermal, flicker, gate current and the resistors inside the model). Adding
+every vector counted each device once as a whole and again as its parts, so the blocks
+added up to three times the output's noise power. The check that they add up passed,
+because its absolute tolerance was larger than noise powers of 1e-24 A^2/Hz.
+
+Fix: only the vectors whose name extends no other are taken, and the check compares
+with a relative tolerance alone.
