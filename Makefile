@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 all: decoder layout
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy matplotlib pytest
 
 sim: setup decoder layout
 	signoff sim signoff/volbias.toml supply --corner tt
@@ -39,16 +39,31 @@ clean:
 
 DECODER_BUILD := build/decoder
 DECODER_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/trim_decoder/base
+FLOW_SOURCES := rtl/trim_decoder.sv flow/run.sh flow/synth_decoder.tcl flow/config.mk \
+	flow/trim_decoder.sdc flow/pdn.tcl flow/make_tracks.tcl flow/fastroute.tcl
 
-.PHONY: decoder decoder-sim
+.PHONY: flow decoder decoder-sim
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
+	flow/run.sh
 
 decoder: $(DECODER_BUILD)/trim_decoder.v $(DECODER_BUILD)/trim_decoder.spice
 
-$(DECODER_BUILD)/trim_decoder.v: rtl/trim_decoder.sv flow/synth_decoder.tcl
+# the logic bench reads the flow's routed netlist; the macro reads every placed cell with its supplies
+$(DECODER_BUILD)/trim_decoder.v: $(FLOW_RESULTS)/6_final.odb
 	mkdir -p $(DECODER_BUILD)
-	TMPDIR=/tmp TERM=xterm yosys -q -l $(DECODER_BUILD)/yosys.log -c flow/synth_decoder.tcl
+	cp $(FLOW_RESULTS)/6_final.v $@
 
-$(DECODER_BUILD)/trim_decoder.spice: $(DECODER_BUILD)/trim_decoder.v flow/netlist_to_spice.py
+$(DECODER_BUILD)/trim_decoder_supplies.v: $(FLOW_RESULTS)/6_final.odb flow/write_netlists.tcl
+	mkdir -p $(DECODER_BUILD)
+	FLOW_RESULTS=$(FLOW_RESULTS) DECODER_BUILD=$(DECODER_BUILD) \
+		openroad -no_init -exit flow/write_netlists.tcl > $(DECODER_BUILD)/write_netlists.log 2>&1 \
+		|| { cat $(DECODER_BUILD)/write_netlists.log; rm -f $@; exit 1; }
+
+$(DECODER_BUILD)/trim_decoder.spice: $(DECODER_BUILD)/trim_decoder_supplies.v flow/netlist_to_spice.py
 	python3 flow/netlist_to_spice.py --cells $(DECODER_CELLS) $< $@
 
 decoder-sim: decoder
@@ -76,3 +91,9 @@ $(LAYOUT_BUILD)/core.gds: layout/core.py layout/trim_array.py
 
 crossings: setup decoder layout
 	$(PYTHON) crossings/run.py doc/crossings.rst
+
+.PHONY: plots
+
+# RUN names the sign-off run that the plots are drawn from, as for cpu-doc
+plots:
+	$(PYTHON) -m volbias.plots build/signoff/volbias "$(RUN)" doc/img

@@ -41,17 +41,34 @@ class Module:
     assigns: list = field(default_factory=list)
 
 
-def read_cell_ports(path):
+def read_subcircuits(path):
     text = Path(path).read_text()
     text = re.sub(r"\n\+", " ", text)
     cells = {}
+    current = None
     for line in text.splitlines():
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            cells[words[1]] = [word for word in words[2:] if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) >= 2:
+            current = words[1]
+            cells[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            cells[current][1].append(line)
     if not cells:
         raise NetlistError(f"no subcircuits in {path}")
     return cells
+
+
+def read_cell_ports(path):
+    return {name: ports for name, (ports, _) in read_subcircuits(path).items()}
+
+
+def read_empty_cells(path):
+    return {name for name, (_, body) in read_subcircuits(path).items() if not body}
 
 
 def tokenize(text):
@@ -211,29 +228,56 @@ def bit_key(module, reference):
     return (name, index)
 
 
+def net_key(module, reference, aliases):
+    key = bit_key(module, reference)
+    return aliases.get(key, key)
+
+
 def spice_name(key):
     name, index = key
     text = name if index is None else f"{name}{index}"
     return re.sub(r"[^A-Za-z0-9_]", "_", text.replace("[", "").replace("]", ""))
 
 
-def to_spice(module, cells, source=""):
-    port_bits = [bit for port in module.ports for bit in bits(module, port)]
+def to_spice(module, cells, source="", empty=frozenset()):
+    supplies = {port: POWER[port] for port in module.ports if port in POWER}
+    signals = [port for port in module.ports if port not in supplies]
+    port_bits = [bit for port in signals for bit in bits(module, port)]
     direction = {bit: module.directions[bit[0]] for bit in port_bits}
 
     # synthesis drops a buffer between two ports and leaves an assign, which is
-    # replaced by a kit buffer so that every port of the subcircuit is its own net
+    # replaced by a kit buffer so that every port of the subcircuit is its own net;
+    # in a routed netlist an assign only names a port's net (as after tie repair),
+    # so the net takes the port's name, and two ports on one net are an error
     instances = list(module.instances)
+    aliases = {}
     for number, (left, right) in enumerate(module.assigns):
         left, right = bit_key(module, left), bit_key(module, right)
+        if supplies:
+            if direction.get(left) != "output" or right in direction or right in aliases or right[0] in supplies:
+                raise NetlistError(f"assign {spice_name(left)} = {spice_name(right)} joins two ports or a supply")
+            aliases[right] = left
+            continue
         if direction.get(left) != "output" or right not in direction:
             raise NetlistError(f"assign {spice_name(left)} = {spice_name(right)} left in the netlist")
         cell, inside, outside = BUFFER
         instances.append(Instance(cell, f"port_buffer_{number}", {inside: right, outside: left}))
 
+    # cells without devices (fill) draw no current and have no signal, so they are left out
+    dropped = {}
+    kept = []
+    for instance in instances:
+        if instance.cell in empty and all(pin in POWER for pin in instance.pins):
+            dropped[instance.cell] = dropped.get(instance.cell, 0) + 1
+        else:
+            kept.append(instance)
+
     # names
-    names = {}
-    for key in port_bits + [bit_key(module, reference) for instance in instances for reference in instance.pins.values()]:
+    names = {(net, None): node for net, node in supplies.items()}
+    references = [reference for instance in kept for reference in instance.pins.values()]
+    for key in port_bits + [net_key(module, reference, aliases) for reference in references]:
+        if key in names and key[0] in supplies:
+            continue
         name = spice_name(key)
         if name.lower() in POWER.values() and key not in names:
             raise NetlistError(f"net {name} clashes with a supply")
@@ -244,7 +288,7 @@ def to_spice(module, cells, source=""):
     lines = []
     used = set()
     labels = set()
-    for instance in instances:
+    for instance in kept:
         label = "X" + spice_name((instance.name, None))
         if label in labels:
             raise NetlistError(f"two instances are both named {label}")
@@ -258,10 +302,12 @@ def to_spice(module, cells, source=""):
         nodes = []
         for pin in order:
             if pin in instance.pins:
-                key = bit_key(module, instance.pins[pin])
+                key = net_key(module, instance.pins[pin], aliases)
+                if pin in POWER and supplies and key != (pin, None):
+                    raise NetlistError(f"supply pin {pin} of {instance.name} is on {spice_name(key)}")
                 used.add(key)
                 nodes.append(names[key])
-            elif pin in POWER:
+            elif pin in POWER and not supplies:
                 nodes.append(POWER[pin])
             else:
                 raise NetlistError(f"pin {pin} of {instance.name} is not connected")
@@ -269,8 +315,15 @@ def to_spice(module, cells, source=""):
     for key in port_bits:
         if key not in used:
             raise NetlistError(f"port {names[key]} reaches no cell")
+    for net in supplies:
+        if (net, None) not in used:
+            raise NetlistError(f"supply {net} reaches no cell")
 
-    header = [f"* generated by {SCRIPT}" + (f" from {source}" if source else ""), ""]
+    header = [f"* generated by {SCRIPT}" + (f" from {source}" if source else "")]
+    if dropped:
+        counts = ", ".join(f"{count} {cell}" for cell, count in sorted(dropped.items()))
+        header.append(f"* left out, as their subcircuits hold no devices: {counts}")
+    header.append("")
     subckt = [f".subckt {module.name}"]
     for name in [names[key] for key in port_bits] + list(POWER.values()):
         if len(subckt[-1]) + len(name) > 78:
@@ -294,8 +347,9 @@ def main():
 
     try:
         cells = read_cell_ports(cells_path)
+        empty = read_empty_cells(cells_path)
         module = parse_netlist(arguments.netlist.read_text())
-        text = to_spice(module, cells, str(arguments.netlist))
+        text = to_spice(module, cells, str(arguments.netlist), empty)
     except (OSError, NetlistError) as error:
         sys.exit(f"{arguments.netlist}: {error}")
     arguments.output.write_text(text)

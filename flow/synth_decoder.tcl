@@ -1,7 +1,7 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set output build/decoder/trim_decoder.v
+set folder build/flow/synth
 
 read_liberty -lib $liberty
 yosys read_slang rtl/trim_decoder.sv
@@ -20,6 +20,6 @@ opt_clean -purge
 # checks
 check -assert
 select -assert-none {t:$*}
-tee -o build/decoder/trim_decoder.stat stat -liberty $liberty
+tee -o $folder/trim_decoder.stat stat -liberty $liberty
 
-write_verilog -noattr -noexpr -nohex -nodec $output
+write_verilog -noattr -noexpr -nohex -nodec $folder/trim_decoder.v

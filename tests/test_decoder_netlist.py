@@ -75,3 +75,61 @@ def test_empty_cell_file_raises(tmp_path):
     empty.write_text("* nothing here\n")
     with pytest.raises(converter.NetlistError):
         converter.read_cell_ports(empty)
+
+
+# routed netlist with supply pins
+@pytest.fixture
+def empty():
+    return converter.read_empty_cells(CASES / "decoder_cells.spice")
+
+
+@pytest.fixture
+def routed():
+    return (CASES / "decoder_routed.v").read_text()
+
+
+def convert_routed(text, cells, empty):
+    return converter.to_spice(converter.parse_netlist(text), cells, "decoder_routed.v", empty)
+
+
+def test_cells_without_devices(empty):
+    assert empty == {"sg13g2_fill_1", "sg13g2_fill_2"}
+
+
+def test_routed_known_answer(routed, cells, empty):
+    assert convert_routed(routed, cells, empty) == (CASES / "decoder_routed.spice").read_text()
+
+
+def test_routed_keeps_every_cell_with_devices(routed, cells, empty):
+    lines = convert_routed(routed, cells, empty).splitlines()
+    assert "XDECAP_1_2 vdd vss sg13g2_decap_4" in lines
+    assert "XANTENNA_1 code1 vdd vss sg13g2_antennanp" in lines
+    assert not any("FILLER" in line for line in lines)
+    assert "* left out, as their subcircuits hold no devices: 2 sg13g2_fill_1, 1 sg13g2_fill_2" in lines
+
+
+def test_routed_port_takes_its_net(routed, cells, empty):
+    lines = convert_routed(routed, cells, empty).splitlines()
+    assert "Xsmall therm3 vdd vss sg13g2_tielo" in lines
+    assert not any(" net " in f" {line} " for line in lines)
+
+
+def test_without_the_empty_list_fill_is_an_error(routed, cells):
+    with pytest.raises(converter.NetlistError, match="unknown cell sg13g2_fill_1"):
+        convert_routed(routed, {name: ports for name, ports in cells.items() if "fill" not in name}, set())
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".B(net5),\n    .Y(therm[0]),\n    .VDD(VDD)", ".B(net5),\n    .Y(therm[0]),\n    .VDD(VSS)", "supply pin VDD of _2_ is on VSS"),
+    (".Y(therm[1]),\n    .VDD(VDD),\n", ".Y(therm[1]),\n", "pin VDD of _3_ is not connected"),
+    (".X(therm[2]),\n    .VDD(VDD),\n    .VSS(VSS)", ".X(therm[2]),\n    .VDD(VDD),\n    .VSS(_0_)", "supply pin VSS of _4_ is on _0_"),
+    ("assign therm[3] = net;", "assign therm[3] = code[0];", "joins two ports"),
+    ("assign therm[3] = net;", "assign therm[3] = VSS;", "joins two ports or a supply"),
+    ("assign therm[3] = net;", "assign therm[3] = net;\n assign therm[2] = net;", "joins two ports"),
+    ("assign therm[3] = net;", "", "therm3 reaches no cell"),
+    (".A(code[1]),\n    .VDD(VDD)", ".A(code[1]),\n    .C(VDD)", "no pin C"),
+])
+def test_broken_routed_netlist_raises(routed, cells, empty, old, new, message):
+    assert old in routed
+    with pytest.raises(converter.NetlistError, match=message):
+        convert_routed(routed.replace(old, new, 1), cells, empty)
