@@ -256,3 +256,40 @@ because its absolute tolerance was larger than noise powers of 1e-24 A^2/Hz.
 
 Fix: only the vectors whose name extends no other are taken, and the check compares
 with a relative tolerance alone.
+
+Stock power grid did not fit the decoder
+----------------------------------------
+
+The platform's grid for ihp-sg13g2 (rings and TopMetal straps at a 75.6 um pitch) stopped
+the flow with PDN-0185 on the decoder's 43 um die.
+
+Fix: flow/pdn.tcl draws Metal1 rails and TopMetal1 straps every 15 um, which also serve
+as the supply pins, and no rings.
+
+Flow's own synthesis leaked more
+--------------------------------
+
+The flow's synthesis of rtl/trim_decoder.sv gave 134 cells and about 12 nA of leakage by
+the Liberty tables, against 92 cells and 7.7 nA from the project's yosys script.
+
+Fix: the flow places and routes the project's netlist (SYNTH_NETLIST_FILES). Ports are not
+buffered, because 69 port buffers would add about 6 nA.
+
+Routed netlist joined a port to a tie net
+-----------------------------------------
+
+Under the decoder fault the flow's tie repair moved a constant output's tie cell onto a new
+net, and the routed netlist held `assign therm[62] = net;`, which the SPICE converter
+refused.
+
+Fix: the converter reads such an assign as the port's own name for that net, and still
+refuses an assign that joins two ports or a supply.
+
+Route report parser could pass a garbled report
+-----------------------------------------------
+
+The first parser of the detailed router's log skipped a "Number of violations" line that it
+could not read and took the last one it could.
+
+Fix: every count line must parse, and the final count must equal the number of
+violations in the router's own report.
