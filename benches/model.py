@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -244,6 +245,9 @@ def main():
     emit("copy_error_pct", 100 * (model.copy_ratio(here, die, temp, untrimmed, vdd / 2) - 1))
 
     # production trim over model dies, process drawn between the corners
+    print(f"model dies: {DIES} from seed {SEED}; mos process and rhigh sheet each normal with the corners "
+          "at three sigma and clipped there; mismatch of m1, m2, the pmos mirror and its copy, the bank's "
+          "reference and output 1 and every string unit from the kit's mismatch parameters", file=sys.stderr)
     dies = model.draw_dies(DIES, design, SEED)
     missed = []
     for mos, res, die in dies:
