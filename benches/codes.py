@@ -1,7 +1,7 @@
 import numpy as np
 
 from volbias.bench import HIGHEST_CODE, LOWEST_CODE, RESET_CODE, RUNNING, TARGET, corner, run_folder, running
-from volbias.macro import deck, nodeset
+from volbias.macro import SWEEP_OPTIONS, deck, nodeset, record
 from volbias.measure import emit, spare_ends, steps_pct
 from volbias.ngspice import NgspiceError, Session
 
@@ -16,6 +16,7 @@ with Session(run_folder()) as session:
     # it runs from the top code down, because lines that turn off need a third of the
     # iterations and a third of the gmin stepping of lines that turn on
     session.load(deck(conditions, supply, static=True))
+    session.command(f"option {SWEEP_OPTIONS}")
     session.command(f"dc vcode {HIGHEST_CODE} {LOWEST_CODE} -1")
     sweep = session.vector("v-sweep").real[::-1]
     currents = -session.vector("vout1#branch").real[::-1]
@@ -42,6 +43,8 @@ with Session(run_folder()) as session:
 
 for current, level in zip(currents, kickb):
     running(current, level, vdd)
+
+record(run_folder() / "codes.tsv", ("code", "current_a"), zip(CODES, currents))
 
 steps = steps_pct(currents)
 low, high = spare_ends(currents, TARGET)

@@ -1,9 +1,11 @@
 import math
 import re
 
+import numpy as np
 import pytest
 
 from volbias import bench, macro
+from volbias.measure import read_table
 from volbias.ngspice import NgspiceError
 
 FIXTURE = macro.FIXTURE
@@ -154,3 +156,102 @@ def test_static_deck_holds_no_coupling_capacitor():
 def test_grounded_refuses_a_short_capacitor_line():
     with pytest.raises(NgspiceError):
         macro.grounded("C1 a b")
+
+
+def test_record_writes_a_table_that_reads_back(tmp_path):
+    path = tmp_path / "codes.tsv"
+    macro.record(path, ("code", "current_a"), [(-32, 7.123456789e-9), (31, 2.1e-8)])
+    assert path.read_text() == "code current_a\n-32 7.12345679e-09\n31 2.1e-08\n"
+    table = read_table(path)
+    assert list(table["code"]) == [-32, 31]
+    assert list(table["current_a"]) == pytest.approx([7.12345679e-9, 2.1e-8], rel=1e-12)
+
+
+@pytest.mark.parametrize("row", [(1, 2e-8, 3), (1,), (1, math.nan)])
+def test_record_refuses_a_garbled_row(tmp_path, row):
+    with pytest.raises(ValueError):
+        macro.record(tmp_path / "codes.tsv", ("code", "current_a"), [(0, 2e-8), row])
+
+
+def output(code, temp):
+    return 20e-9 * 1.017 ** code * (1 + temp / 1000)
+
+
+class PausedSweep:
+    """Stands in for ngspice: output 1 rises 1.7% a code, and listed codes stall when stepped to."""
+
+    def __init__(self, stalls=()):
+        self.stalls = set(stalls)
+        self.decks = []
+        self.begins = 0
+        self.points = []
+        self.temp = None
+        self.used_transient_op = False
+
+    def load(self, text):
+        self.decks.append(text)
+        self.points = []
+
+    def command(self, text):
+        if text.startswith("option temp="):
+            self.temp = float(text.split("=")[1])
+
+    def alter(self, device, value):
+        pass
+
+    def begin_steps(self, source, start):
+        self.begins += 1
+        self.points = []
+        self._solve(start, stepped=False)
+
+    def step(self, value):
+        self._solve(value, stepped=True)
+
+    def _solve(self, code, stepped):
+        current = output(code, self.temp)
+        self.points.append((code, 1e-11 if stepped and code in self.stalls else current))
+
+    def names(self):
+        return ["v-sweep", "xdut.vbp", "vout1#branch"]
+
+    def vector(self, name):
+        if name == "xdut.xstartup.kickb":
+            return np.full(len(self.points), 1.2)
+        if name == "xdut.vbp":
+            return np.array([code for code, _ in self.points], dtype=float)
+        if name.startswith("vout"):
+            return -np.array([current for _, current in self.points])
+        return np.array([code for code, _ in self.points], dtype=float)
+
+
+CORNER = {"name": "tt", "vdd": 1.2, "header": "", "netlist": CORE_NETLIST}
+
+
+def test_macro_reads_each_code_as_a_step():
+    session = PausedSweep()
+    reader = macro.Macro(session, CORNER, temp=27)
+    assert [reader.read(code) for code in (1, 2, 1)] == pytest.approx([output(code, 27) for code in (1, 2, 1)])
+    assert session.begins == 1 and len(session.decks) == 1
+
+    # a new temperature needs a new sweep
+    assert reader.outputs(temp=70)[0] == pytest.approx(output(1, 70))
+    assert session.begins == 2 and len(session.decks) == 1
+
+
+def test_macro_solves_a_stalled_step_again_from_the_last_reading():
+    session = PausedSweep(stalls={3})
+    reader = macro.Macro(session, CORNER, temp=27)
+    reader.read(2)
+    assert reader.read(3) == pytest.approx(output(3, 27))
+    assert len(session.decks) == 2 and "v(xdut.vbp)=2\n" in session.decks[1] + "\n"
+    assert "vcode code 0 3" in session.decks[1]
+    assert reader.read(4) == pytest.approx(output(4, 27))
+    assert session.begins == 2
+
+
+def test_macro_stalled_twice_raises():
+    session = PausedSweep(stalls={3})
+    reader = macro.Macro(session, CORNER, temp=27)
+    session.begin_steps = lambda source, start: session.step(start)
+    with pytest.raises(SystemExit):
+        reader.read(3)

@@ -55,6 +55,47 @@ def test_many_readings_in_one_session(tmp_path):
         assert session.vector("b")[0] == pytest.approx(0.6, rel=1e-9)
 
 
+TWO_SUPPLIES = """* two supplies
+v1 a 0 1
+v2 c 0 0
+r1 a b 1k
+r2 b c 1k
+.end
+"""
+
+
+def test_steps_of_a_paused_sweep(tmp_path):
+    with Session(tmp_path) as session:
+        session.load(TWO_SUPPLIES)
+        session.begin_steps("v1", 1.2)
+        assert session.vector("b")[-1] == pytest.approx(0.6, rel=1e-9)
+
+        # each step takes the swept value and any source altered since the last one
+        session.step(2.4)
+        assert session.vector("b")[-1] == pytest.approx(1.2, rel=1e-9)
+        session.alter("v2", 1)
+        session.step(-0.4)
+        assert session.vector("b")[-1] == pytest.approx(0.3, rel=1e-9)
+        assert list(session.vector("v-sweep").real) == pytest.approx([1.2, 2.4, -0.4])
+
+        # no breakpoint is left to stop a later analysis
+        session.command("dc v1 0 1 0.25")
+        assert session.vector("v-sweep").size == 5
+
+
+def test_step_without_a_paused_sweep_raises(tmp_path):
+    with Session(tmp_path) as session:
+        session.load(TWO_SUPPLIES)
+        with pytest.raises(NgspiceError, match="no paused sweep"):
+            session.step(1)
+        session.begin_steps("v1", 1)
+        session.load(TWO_SUPPLIES)
+        with pytest.raises(NgspiceError, match="no paused sweep"):
+            session.step(1)
+        with pytest.raises(NgspiceError):
+            session.begin_steps("vnone", 1)
+
+
 def test_complex_vector(tmp_path):
     with Session(tmp_path) as session:
         session.load("* rc\nv1 in 0 dc 0 ac 1\nr1 in out 1k\nc1 out 0 1n\n.end\n")

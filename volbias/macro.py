@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -42,6 +43,11 @@ def grounded(netlist):
     return "\n".join(lines)
 
 
+# a point that Newton cannot reach from the sweep's last point goes straight to gmin stepping,
+# because ngspice's first try from the nodesets rarely succeeds there, and gmin falls by 3
+# rather than 10 a step; together they took 10 to 45% fewer iterations over the codes
+SWEEP_OPTIONS = "noopiter gminfactor=3"
+
 # a first guess near the running state, because an operating point of a self-biased core
 # from nothing can land on its zero-current state
 RUNNING_GUESS = ".nodeset v(xdut.vbp)={vdd - 0.4} v(xdut.vbn)=0.1 v(xdut.x)=0.5"
@@ -84,18 +90,18 @@ def nodeset(session, index=0):
 
 
 class Macro:
-    """The whole macro in one ngspice process, read at operating points."""
+    """The whole macro in one ngspice process, each reading one step of a paused DC sweep of the code."""
 
     def __init__(self, session, corner, temp=None):
         self.session = session
         self.corner = corner
         self.state = {"code": RESET_CODE, "vdd": corner["vdd"], "temp": temp, "hold": corner["vdd"] / 2}
+        self.restart = True
+        self.points = 0
         self._load()
 
-        # later readings start from this solution, unless the first one already reseeded the deck
-        self._op()
-        if not self.reseeded:
-            self._load(self._nodeset())
+        # the first reading starts from the guess near the running state
+        self._solve()
 
     @property
     def code(self):
@@ -110,33 +116,47 @@ class Macro:
             self.session.command(f"option temp={self.state['temp']}")
         for k in range(1, 5):
             self.session.alter(f"vout{k}", self.state["hold"])
+        self.session.command(f"option {SWEEP_OPTIONS}")
+        self.restart = True
+        self.points = 0
 
-    def _nodeset(self):
-        return nodeset(self.session)
-
-    def _op(self):
-        lines = self.session.op()
+    def _read(self):
+        if self.restart:
+            self.session.begin_steps("vcode", self.state["code"])
+        else:
+            self.session.step(self.state["code"])
         if self.session.used_transient_op:
             raise NgspiceError("the operating point fell back to a transient one")
-        outputs = [-self.session.vector(f"i(vout{k})")[0] for k in range(1, 5)]
-        running(outputs[0], self.session.vector("xdut.xstartup.kickb")[0], self.state["vdd"])
+        outputs = [-self.session.vector(f"vout{k}#branch")[-1].real for k in range(1, 5)]
+        running(outputs[0], self.session.vector("xdut.xstartup.kickb")[-1].real, self.state["vdd"])
+        return outputs
 
-        # each operating point starts from the nodesets, and once it is far from them gmin
-        # stepping takes over (3 to 20 s), so the deck is reseeded with the new solution (3 s)
-        self.reseeded = any("gmin stepping" in line for line in lines)
-        if self.reseeded:
-            self._load(self._nodeset())
+    def _solve(self):
+        # a new temperature needs a new sweep, which starts from the nodesets, so the last
+        # reading is kept as nodesets in case the new start fails
+        last = nodeset(self.session, -1) if self.restart and self.points else None
+        try:
+            outputs = self._read()
+        except (NgspiceError, SystemExit):
+            if last is None and not self.points:
+                raise
+            # gmin stepping can fail or land on the zero-current state, so the deck is reloaded
+            # with the last good reading as nodesets and the point is solved from there
+            self._load(last or nodeset(self.session, self.points - 1))
+            outputs = self._read()
+        self.restart = False
+        self.points = self.session.vector("v-sweep").size
         return outputs
 
     def set(self, code=None, vdd=None, temp=None, hold=None):
         if code is not None:
-            self.session.alter("vcode", code)
             self.state["code"] = code
         if vdd is not None:
             self.session.alter("vdd", vdd)
             self.state["vdd"] = vdd
         if temp is not None:
             self.session.command(f"option temp={temp}")
+            self.restart = self.restart or temp != self.state["temp"]
             self.state["temp"] = temp
         if hold is not None:
             for k in range(1, 5):
@@ -145,7 +165,7 @@ class Macro:
 
     def outputs(self, **conditions):
         self.set(**conditions)
-        return self._op()
+        return self._solve()
 
     def read(self, code):
         return self.outputs(code=code)[0]
@@ -157,6 +177,16 @@ def production_trim(session, conditions):
     result = trim(macro.read)
     macro.set(code=result.code)
     return macro, result
+
+
+def record(path, names, rows):
+    """A whitespace table under a header line of names, one row a reading, for plotting."""
+    lines = [" ".join(names)]
+    for row in rows:
+        if len(row) != len(names) or not all(math.isfinite(value) for value in row):
+            raise ValueError(f"cannot record {row!r} under {' '.join(names)}")
+        lines.append(" ".join(f"{value:.9g}" for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def error_pct(current):

@@ -1,4 +1,5 @@
 import ctypes
+import math
 import os
 import re
 import sys
@@ -110,6 +111,8 @@ class Session:
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.used_transient_op = False
         self._loaded = False
+        self._steps = 0
+        self._sweep_source = None
 
         # ngspice reads a .spiceinit from the working folder when it starts, so it starts in ours
         with _inside(self.workdir):
@@ -160,6 +163,7 @@ class Session:
         if self._loaded:
             self.command("remcirc")
             self._loaded = False
+        self._steps = 0
 
         lines = self.command("source deck.sp")
         if not any(line.startswith("stdout Circuit:") for line in lines):
@@ -181,6 +185,7 @@ class Session:
         return names
 
     def op(self):
+        self._steps = 0
         before = self.plot()
         lines = self.command("op")
         after = self.plot()
@@ -188,6 +193,39 @@ class Session:
             raise NgspiceError("op produced no plot:\n" + "\n".join(lines))
 
         # the fallback converges on any state, including a stalled self-biased core
+        self.used_transient_op = any("Transient op started" in line for line in lines)
+        return lines
+
+    def begin_steps(self, source, start):
+        """Solve a DC sweep's first point, at source = start, and pause there for steps from its solution."""
+        self._steps = 0
+        self._sweep_source = source
+        sign = -1 if start > 0 else 1
+        return self._advance(f"dc {source} {start} {start + sign * 1000} {sign}", start)
+
+    def step(self, value):
+        """Solve one more point of the paused sweep, at its source = value, from the last point's solution."""
+        if not self._steps:
+            raise NgspiceError("no paused sweep to step")
+        self.alter(self._sweep_source, value)
+        return self._advance("resume", value)
+
+    def _advance(self, text, value):
+        # a breakpoint after the next point pauses the sweep, and it is cleared at once so that
+        # no later analysis stops at it
+        self._steps += 1
+        self.command(f"stop after {self._steps}")
+        try:
+            lines = self.command(text)
+        except NgspiceError:
+            self._steps = 0
+            raise
+        finally:
+            self.command("delete all")
+        sweep = self.vector("v-sweep").real
+        if sweep.size != self._steps or not math.isclose(sweep[-1], value, abs_tol=1e-9):
+            self._steps = 0
+            raise NgspiceError(f"the sweep did not pause at {value}:\n" + "\n".join(lines))
         self.used_transient_op = any("Transient op started" in line for line in lines)
         return lines
 
