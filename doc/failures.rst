@@ -293,3 +293,32 @@ could not read and took the last one it could.
 
 Fix: every count line must parse, and the final count must equal the number of
 violations in the router's own report.
+
+Trim and drift readings paid for a reload after each gmin stepping
+------------------------------------------------------------------
+
+Each reading of the whole macro was an operating point after an alter. ngspice starts every
+operating point from the node sets, not from the last solution, so a reading far from them
+went through gmin stepping and was followed by a reload of the deck with fresh node sets
+(1.2 s, 2.0 s for a mismatch deck), and each operating point cost 0.15 to 0.2 s before its
+first iteration.
+
+Fix: every reading is one point of a DC sweep of the code source that is paused after each
+point. Code, supply and holds are altered between points, so each point starts from the
+last solution and a supply or hold step takes 2 to 5 iterations. A new temperature starts a
+new sweep, because ngspice applies the temperature only when an analysis starts. A point
+that fails or lands on the zero-current state is solved again from a reload with the last
+good reading as node sets. Points that Newton cannot reach go straight to gmin stepping in
+steps of 3 (noopiter, gminfactor=3), which took 10 to 45% fewer iterations in the codes
+sweep. Side by side on one machine, trim at slow_cold went from 34.3 to 14.2 CPU-s, codes
+from 73.1 to 43.4 CPU-s and drift over the three corners from 68.4 to 32.4 CPU-s, with
+currents within 5.4e-5 of the earlier method.
+
+These were tried and dropped: node sets predicted for the next code (exact ones converged in
+5 to 6 iterations, but the reload costs more than the 40 to 50 iterations of a sweep step,
+and predicting only the cells' outputs left 5 of 26 codes failing); the decoder's
+thermometer levels as extra node sets for the first point; gmin and source stepping turned
+off, after which ngspice fell back to its transient operating point and failed after 111 s;
+spice3 gmin stepping, gminfactor of 2, 5, 100 and 1000, and itl2 of 30, 100, 200 and 1000;
+detours through other supplies or a neighbouring code. The decoder alone converges at every
+code in about 42 iterations, so the hard codes come from the decoder and the core together.
