@@ -15,9 +15,27 @@ with Session(run_folder()) as session:
     # so the sweep stays on the running state
     # it runs from the top code down, because lines that turn off need a third of the
     # iterations and a third of the gmin stepping of lines that turn on
-    session.load(deck(conditions, supply, static=True))
-    session.command(f"option {SWEEP_OPTIONS}")
-    session.command(f"dc vcode {HIGHEST_CODE} {LOWEST_CODE} -1")
+    # the first point is solved with ngspice's own gmin steps of 10, because steps of 3 missed
+    # it on one mismatch sample and fell back to a transient operating point that failed
+    # after 3.5 minutes, and the sweep is paused there to take the faster options
+    def sweep(options):
+        session.load(deck(conditions, supply, static=True))
+        session.command("stop after 1")
+        try:
+            session.command(f"dc vcode {HIGHEST_CODE} {LOWEST_CODE} -1")
+        finally:
+            session.command("delete all")
+        if options:
+            session.command(f"option {options}")
+        session.command("resume")
+
+    # a sweep that fails on the way runs once more with the default steps throughout
+    restarted = 0
+    try:
+        sweep(SWEEP_OPTIONS)
+    except NgspiceError:
+        restarted = 1
+        sweep("")
     sweep = session.vector("v-sweep").real[::-1]
     currents = -session.vector("vout1#branch").real[::-1]
     kickb = session.vector("xdut.xstartup.kickb").real[::-1]
@@ -56,3 +74,4 @@ emit("spare_high", high)
 emit("untrimmed_na", currents[list(CODES).index(RESET_CODE)] * 1e9)
 emit("range", currents[-1] / currents[0])
 emit("solved_again", len(stalled))
+emit("restarted", restarted)

@@ -1,6 +1,11 @@
-from volbias.bench import operating_point, run_folder
+from volbias.bench import corner, run_folder
+from volbias.macro import Macro
 from volbias.measure import emit, mismatch_pct
+from volbias.ngspice import Session
 
-point = operating_point(run_folder() / "mismatch.txt", ["iout2", "iout3", "iout4"])
+# an operating point through Macro, which takes the extraction's coupling capacitors to ground
+with Session(run_folder()) as session:
+    outputs = Macro(session, corner()).outputs()
+
 for k in (2, 3, 4):
-    emit(f"out{k}_pct", mismatch_pct(point["iout1"], point[f"iout{k}"]))
+    emit(f"out{k}_pct", mismatch_pct(outputs[0], outputs[k - 1]))

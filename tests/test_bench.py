@@ -180,8 +180,10 @@ def output(code, temp):
 class PausedSweep:
     """Stands in for ngspice: output 1 rises 1.7% a code, and listed codes stall when stepped to."""
 
-    def __init__(self, stalls=()):
+    def __init__(self, stalls=(), failed_starts=0):
         self.stalls = set(stalls)
+        self.failed_starts = failed_starts
+        self.commands = []
         self.decks = []
         self.begins = 0
         self.points = []
@@ -193,6 +195,7 @@ class PausedSweep:
         self.points = []
 
     def command(self, text):
+        self.commands.append((len(self.decks), text))
         if text.startswith("option temp="):
             self.temp = float(text.split("=")[1])
 
@@ -202,6 +205,9 @@ class PausedSweep:
     def begin_steps(self, source, start):
         self.begins += 1
         self.points = []
+        if self.failed_starts:
+            self.failed_starts -= 1
+            raise NgspiceError("gmin stepping failed")
         self._solve(start, stepped=False)
 
     def step(self, value):
@@ -255,3 +261,18 @@ def test_macro_stalled_twice_raises():
     session.begin_steps = lambda source, start: session.step(start)
     with pytest.raises(SystemExit):
         reader.read(3)
+
+
+def test_macro_first_point_missed_is_solved_with_default_options():
+    session = PausedSweep(failed_starts=1)
+    reader = macro.Macro(session, CORNER, temp=27)
+    assert reader.read(0) == pytest.approx(output(0, 27))
+    assert len(session.decks) == 2 and session.begins == 2
+    options = [(deck, text) for deck, text in session.commands if text.startswith("option noopiter")]
+    assert options == [(1, f"option {macro.SWEEP_OPTIONS}")]
+
+
+def test_macro_first_point_missed_twice_raises():
+    with pytest.raises(NgspiceError):
+        macro.Macro(PausedSweep(failed_starts=2), CORNER, temp=27)
+

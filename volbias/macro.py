@@ -107,7 +107,7 @@ class Macro:
     def code(self):
         return self.state["code"]
 
-    def _load(self, nodeset=""):
+    def _load(self, nodeset="", options=SWEEP_OPTIONS):
         # operating points only, so the extracted core's coupling capacitors, which slow the
         # sparse solver 2.7 times and change no DC solution, go to ground
         supply = f"vdd vdd 0 {self.state['vdd']}"
@@ -116,7 +116,8 @@ class Macro:
             self.session.command(f"option temp={self.state['temp']}")
         for k in range(1, 5):
             self.session.alter(f"vout{k}", self.state["hold"])
-        self.session.command(f"option {SWEEP_OPTIONS}")
+        if options:
+            self.session.command(f"option {options}")
         self.restart = True
         self.points = 0
 
@@ -138,11 +139,11 @@ class Macro:
         try:
             outputs = self._read()
         except (NgspiceError, SystemExit):
-            if last is None and not self.points:
-                raise
             # gmin stepping can fail or land on the zero-current state, so the deck is reloaded
-            # with the last good reading as nodesets and the point is solved from there
-            self._load(last or nodeset(self.session, self.points - 1))
+            # with the last good reading, if any, as nodesets and the point is solved from there
+            # with ngspice's own gmin steps, which reached a first point that steps of 3 missed
+            guess = last or (nodeset(self.session, self.points - 1) if self.points else "")
+            self._load(guess, options="")
             outputs = self._read()
         self.restart = False
         self.points = self.session.vector("v-sweep").size
