@@ -322,3 +322,19 @@ off, after which ngspice fell back to its transient operating point and failed a
 spice3 gmin stepping, gminfactor of 2, 5, 100 and 1000, and itl2 of 30, 100, 200 and 1000;
 detours through other supplies or a neighbouring code. The decoder alone converges at every
 code in about 42 iterations, so the hard codes come from the decoder and the core together.
+
+Faster gmin steps missed the first point of one sample
+------------------------------------------------------
+
+In the first clean-clone run with the faster options, the codes sweep of slow_cold sample
+23 failed at its first point. With no plain Newton attempt and gmin falling by 3 a step,
+gmin stepping did not reach code +31 from the node sets, source stepping failed too, and
+ngspice's fallback to a transient operating point stopped with "timestep too small" after
+3.5 minutes. The row untrimmed_mismatch was then not measured.
+
+Fix: the codes sweep solves its first point with ngspice's default options, pauses there,
+and takes the faster options for the other 63 codes. That sample then took 60 s with the
+same currents, and the tt sweep agreed with the earlier one within 4.4e-5. A sweep that
+fails on the way runs once more with the default options throughout, and the bench prints
+how often (restarted). Macro, which serves trim, drift, function, the model and mismatch,
+solves a missed point again from a reload with the default options.
