@@ -1,11 +1,12 @@
 import numpy as np
 
 from volbias.bench import HIGHEST_CODE, LOWEST_CODE, RESET_CODE, RUNNING, TARGET, corner, run_folder, running
-from volbias.macro import SWEEP_OPTIONS, deck, nodeset, record
+from volbias.macro import deck, nodeset, record
 from volbias.measure import emit, spare_ends, steps_pct
 from volbias.ngspice import NgspiceError, Session
 
 CODES = np.arange(LOWEST_CODE, HIGHEST_CODE + 1)
+OPTIONS = "gminfactor=3"
 
 conditions = corner()
 vdd = conditions["vdd"]
@@ -15,27 +16,22 @@ with Session(run_folder()) as session:
     # so the sweep stays on the running state
     # it runs from the top code down, because lines that turn off need a third of the
     # iterations and a third of the gmin stepping of lines that turn on
-    # the first point is solved with ngspice's own gmin steps of 10, because steps of 3 missed
-    # it on one mismatch sample and fell back to a transient operating point that failed
-    # after 3.5 minutes, and the sweep is paused there to take the faster options
-    def sweep(options):
+    def run_sweep(options):
         session.load(deck(conditions, supply, static=True))
-        session.command("stop after 1")
-        try:
-            session.command(f"dc vcode {HIGHEST_CODE} {LOWEST_CODE} -1")
-        finally:
-            session.command("delete all")
         if options:
             session.command(f"option {options}")
-        session.command("resume")
+        session.command(f"dc vcode {HIGHEST_CODE} {LOWEST_CODE} -1")
 
+    # gmin falls by 3 a step, but the plain Newton attempt that Macro skips is kept, because
+    # without it gmin stepping missed the first point of a mismatch sample and the transient
+    # operating point that ngspice tried next failed after 3.5 minutes
     # a sweep that fails on the way runs once more with the default steps throughout
     restarted = 0
     try:
-        sweep(SWEEP_OPTIONS)
+        run_sweep(OPTIONS)
     except NgspiceError:
         restarted = 1
-        sweep("")
+        run_sweep("")
     sweep = session.vector("v-sweep").real[::-1]
     currents = -session.vector("vout1#branch").real[::-1]
     kickb = session.vector("xdut.xstartup.kickb").real[::-1]

@@ -20,7 +20,7 @@ with Session(run_folder()) as session:
     code = f"pwl(0 {RESET_CODE} {LOAD_AT} {RESET_CODE} {LOAD_AT + 1e-9} {result.code})"
     session.load(deck(conditions, f"vdd vdd 0 pwl(0 0 10u {vdd})", code=code))
     session.command("save i(vout1) i(vout2) i(vout3) i(vout4)")
-    session.command(f"tran 1u {STOP}")
+    session.command(f"tran 5u {STOP}")
     time = session.vector("time")
     outputs = [-session.vector(f"i(vout{k})") for k in range(1, 5)]
 

@@ -6,7 +6,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 .control
 save i(vout1) @n.xdut.xstartup.xms.nsg13_lv_pmos[ids] @n.xdut.xstartup.xmia.nsg13_lv_pmos[ids]
 + @n.xdut.xstartup.xmix.nsg13_lv_pmos[ids]
-tran 1u 3m
+tran 5u 3m
 set wr_singlescale
 set wr_vecnames
 let iout1 = -i(vout1)

@@ -7,7 +7,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 * the production trim keeps code +3 at tt, and the supply is judged on the trimmed macro
 alter vcode = 3
 save i(vdd) i(vss) i(vout1) i(vout2) i(vout3) i(vout4)
-tran 1u 2m
+tran 5u 2m
 set wr_singlescale
 set wr_vecnames
 let idd = -i(vdd)

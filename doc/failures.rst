@@ -327,14 +327,33 @@ Faster gmin steps missed the first point of one sample
 ------------------------------------------------------
 
 In the first clean-clone run with the faster options, the codes sweep of slow_cold sample
-23 failed at its first point. With no plain Newton attempt and gmin falling by 3 a step,
-gmin stepping did not reach code +31 from the node sets, source stepping failed too, and
-ngspice's fallback to a transient operating point stopped with "timestep too small" after
-3.5 minutes. The row untrimmed_mismatch was then not measured.
+23 failed at its first point. With no plain Newton attempt (noopiter) and gmin falling by 3
+a step, gmin stepping did not reach code +31 from the node sets, source stepping failed
+too, and ngspice's fallback to a transient operating point stopped with "timestep too
+small" after 3.5 minutes. The row untrimmed_mismatch was then not measured.
 
-Fix: the codes sweep solves its first point with ngspice's default options, pauses there,
-and takes the faster options for the other 63 codes. That sample then took 60 s with the
-same currents, and the tt sweep agreed with the earlier one within 4.4e-5. A sweep that
-fails on the way runs once more with the default options throughout, and the bench prints
-how often (restarted). Macro, which serves trim, drift, function, the model and mismatch,
+A first mend solved the first point with the default options, paused the sweep and set
+the faster options for the other 63 codes. The sample passed, but the next clean-clone
+run showed the codes sweeps as slow as before: options set while an analysis is paused do
+not take effect, and that run took 114.6 CPU-minutes.
+
+Fix: the codes sweep keeps the plain Newton attempt and lets gmin fall by 3 a step
+(gminfactor=3 alone). Sample 23 then took 38 CPU-s with the same currents, and a nominal
+slow_cold sample took 33 CPU-s against 30 with noopiter and 61 with the defaults. A sweep
+that fails on the way runs once more with the default options, and the bench prints how
+often (restarted). Macro, which serves trim, drift, function, the model and mismatch,
 solves a missed point again from a reload with the default options.
+
+Transient benches held to 1 us steps
+------------------------------------
+
+The start-up, supply and function benches ran their 2 to 3 ms transients with a print step
+of 1 us, which also capped the time step, so every run took at least 2,000 to 3,000 steps
+of the whole macro with its extracted core, and the three benches took 11 CPU-minutes of a
+clean-clone run. The start-up settles in 200 to 350 us and every figure is read from
+settled windows of 0.3 to 0.5 ms.
+
+Fix: a print step of 5 us, with ngspice's own step control left to follow the ramp and the
+code load. Start-up at slow_cold settled at 324.6 us against 325.5 us and took 25 CPU-s
+against 92, the supply current at tt read 101.17 nA against 101.18 nA in 23 CPU-s against
+53, and function at fast_hot read +0.2990% against +0.2993% in 55 CPU-s against 134.
