@@ -9,8 +9,7 @@ calculation, the reviewers' test circuits and the first cut's sign-off run, not 
 design as it now stands. Figures in the fix column of rows 1 to 16 come from the schematic
 in the CI run of commit db24f08 (the first cut), except the leakage of the stacked NMOS
 injector, which comes from a run of the first start-up circuit noted in the design
-failures. Rows 17 to 24 name their own runs. Rows that need the error model or the decoder
-flow name what is still pending, which signoff/pending also lists.
+failures. Rows 17 to 24 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +29,8 @@ flow name what is still pending, which signoff/pending also lists.
      - The string is sized from v(rtop) read at a tt operating point of the core
        (58 mV, 2.26 UT, at count 36, from the core bench of the CI run of commit db24f08, schematic). R(36) is about 2.9 Mohm and the base 1.83 Mohm, later centred to 1.78 Mohm (finding 18).
      - codes bench at slow_cold and fast_hot (rows untrimmed, untrimmed_mismatch),
-       function bench at every corner. The comparison with the model
-       (model_agreement) is pending with the model.
+       function bench at every corner, and the model bench (model_agreement), whose
+       pair block gives V_R from M1 and M2 alone.
    * - 2
      - Gate tunnelling current of the switches that are on flows through the string.
      - With bypassed units next to M2's source, trimmed_output moves +6% and -11%.
@@ -74,8 +73,8 @@ flow name what is still pending, which signoff/pending also lists.
      - volbias/trim.py steps until the error changes sign, keeps the better of the last
        two counts and stops at count 0 or 63.
      - pytest of volbias/trim.py with a 1.9% step straddling the target from both
-       sides, trim bench with 30 seeds at every corner (trimmed_output_mismatch). Model
-       yield is pending with the model.
+       sides, trim bench with 30 seeds at every corner (trimmed_output_mismatch), and the
+       same procedure over 1000 model dies (yield).
    * - 7
      - The start-up detector must release with vbn below VT0.
      - A detector comparing vbn with a threshold keeps injecting into a running core.
@@ -149,8 +148,10 @@ flow name what is still pending, which signoff/pending also lists.
        compliance sub-budget is tight.
      - A cascode of L 1 to 2 um moved the output 0.52 to 0.79%.
      - low
-     - Bank cascodes of L 8 um. The decoder's constraints come with its flow.
-     - trim bench at 0.3 V and vdd - 0.3 V. The flow is pending.
+     - Bank cascodes of L 8 um. The decoder's constraints are flow/trim_decoder.sdc: a
+       100 ns virtual clock for the trim register, 2 ns of its clock to output, 50 ns
+       for the switch gates to settle and 5 fF of load a line.
+     - trim bench at 0.3 V and vdd - 0.3 V; flow bench (decoder_setup, decoder_hold).
    * - 17
      - Adjacent trim codes at the pins stepped backwards.
      - With count = b XOR 36, code 3 gave count 39 and code 4 count 32, a fall of 11%,
@@ -177,7 +178,8 @@ flow name what is still pending, which signoff/pending also lists.
        and 4.6 counts, and the fewest spare counts of any seed were 4. The codes bench
        prints both ends.
      - codes bench with 30 seeds at every corner (untrimmed_mismatch); the model's yield
-       over 1000 dies is pending with the model.
+       over 1000 dies with process and mismatch drawn, 100% in the CI run of commit
+       a2f2b7b.
    * - 19
      - The planted fault in the string's schematic stopped being caught once the core
        was drawn.
@@ -207,18 +209,25 @@ flow name what is still pending, which signoff/pending also lists.
      - Parameters taken from the macro's own operating point give Ohm's law at M2's
        source.
      - high
-     - The model takes only device behaviour from its own block simulations. Pending
-       with the model.
-     - model_agreement, pending.
+     - The model keeps the design's ratios (8, a_p = 1, A_copy = 1, s, R_base) as
+       constants and takes only device behaviour from block simulations in its own deck:
+       the M1 and M2 pair alone, one string unit, one switch and the bank's devices, each
+       fed by ideal sources at the corner. No figure comes from the macro's operating
+       point. In the CI run of commit a2f2b7b (extracted core) the agreement was +0.84 to
+       +1.90%, and the bank reference drawn 3.3/200 moved it to -6.91% at slow_cold.
+     - model bench (model_agreement) at every corner; fault bank_copy_slip.
    * - 23
      - Decap fill would leak unseen, and the supply bench sat at the wrong code.
      - A decap_8 leaks 0.66 nA at tt, and the reset code reads 6.5% below the trimmed
        macro.
      - medium
      - The supply bench runs at code +3, the code that the production trim keeps at tt,
-       and stops if output 1 is not within 2% of 20 nA. The flow's fill without decap
-       cells is pending with the flow.
-     - supply bench (supply_current); the flow rows, pending.
+       and stops if output 1 is not within 2% of 20 nA. The flow's FILL_CELLS hold only
+       sg13g2_fill cells, the ports are not buffered, and the macro simulates the routed
+       netlist with all 106 placed cells as transistors. The supply current was 101.2 nA
+       in the CI run of commit a2f2b7b.
+     - supply bench (supply_current); flow bench (decoder_setup, decoder_hold,
+       decoder_routed); the decoder bench on the routed netlist.
    * - 24
      - The CI time record overstated CPU time.
      - Run-folder times gave 181 CPU-minutes against 78.7 of process time.
@@ -228,7 +237,10 @@ flow name what is still pending, which signoff/pending also lists.
        written from that record. The DC benches drop the extracted core's coupling
        capacitors to ground, which no DC solution sees and which had slowed the sparse
        solver 2.7 times, and the codes sweep runs from the top code down. Three clean-clone
-       runs of .ci/run took 90.2, 102.5 and 99.5 CPU-minutes under /usr/bin/time (12.6 to
-       14.4 minutes on 8 cores), so the aim of 100 is not held with margin and stays
-       pending (ci_time).
+       runs of .ci/run took 90.2, 102.5 and 99.5 CPU-minutes under /usr/bin/time before
+       the model and the flow were added. Readings of the whole macro are now steps of a
+       paused DC sweep, gmin falls by 3 a step, the mismatch bench grounds the coupling
+       capacitors too, and the transient benches print every 5 us. With the model, the
+       flow and their faults, the .ci/run of a clean clone of commit a2f2b7b took 88.0
+       CPU-minutes (13.3 minutes on 8 cores).
      - the CPU time record of the clean-clone run, and its pytest cases.

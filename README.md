@@ -62,46 +62,52 @@ beside the 50 by 50 um MIM; the PMOS cascodes and the interdigitated PMOS mirror
 
 ## Results
 
-The figures below come from two runs of commit 903d1df at the corners tt (1.2 V, 27 C),
+The figures below come from two runs of commit a2f2b7b at the corners tt (1.2 V, 27 C),
 slow_cold (ss, 1.1 V, 0 C, wcs passives) and fast_hot (ff, 1.3 V, 70 C, bcs passives),
 with 30 fixed seeds where a row has samples. The column "extracted core" is the whole
 `signoff run` that `.ci/run` made on a clean clone with an empty HOME, in which the core
-is extracted from its layout (capacitance only) and the start-up, the bank and the
-decoder are simulated from their netlists. Its verdict is SIGNOFF OPEN, with the model
-and the decoder flow pending. The column "schematic" is
-`signoff sim signoff/volbias.toml` of every bench with `--schematic` in the work tree
-at the same commit. Ranges run from the least to the greatest value over the corners
-and seeds, and the last column names where the worst extracted figure fell.
+is extracted from its layout (capacitance only) and the start-up, the bank and the routed
+decoder are simulated from their netlists. Its verdict was SIGNOFF PASS, with nothing
+pending. The column "schematic" is `signoff sim signoff/volbias.toml` of every bench with
+`--schematic` in a clean clone of the same commit. Ranges run from the least to the
+greatest value over the corners and seeds, and the last column names where the worst
+extracted figure fell. Rows marked model come from the error model against the
+transistors, and rows marked flow from the stock OpenROAD flow. doc/datasheet.rst gives
+the model's parameters, its yield, the noise by block, the decoder's flow and the curves.
 
 | Row | Limit | Extracted core | Schematic | Worst at |
 |---|---|---|---|---|
-| function_typical | -3 to 3 % | +0.22 % | +0.21 % | tt |
-| function | -3 to 3 % | +0.22 to +0.30 % | +0.21 to +0.33 % | fast_hot |
-| trimmed_output | -3 to 3 % | -0.07 to +0.99 % | -0.08 to +0.99 % | fast_hot, 27 C |
-| trimmed_output_mismatch | -3 to 3 % | -1.14 to +1.08 % | -1.08 to +1.12 % | fast_hot seed 13, 27 C |
-| drift | -25 to 35 % | -14.5 to +26.7 % | -14.5 to +26.7 % | slow_cold |
-| trim_step | 0.5 to 2 % | 1.69 to 1.72 % | 1.68 to 1.72 % | tt |
-| trim_step_mismatch | 0.5 to 2 % | 1.62 to 1.85 % | 1.60 to 1.84 % | tt seed 23 |
+| function_typical | -3 to 3% | +0.22% | +0.21% | tt |
+| function | -3 to 3% | +0.22 to +0.30% | +0.21 to +0.33% | fast_hot |
+| trimmed_output | -3 to 3% | -0.07 to +0.99% | -0.08 to +0.99% | fast_hot, 27 C |
+| trimmed_output_mismatch | -3 to 3% | -1.10 to +1.09% | -1.13 to +1.02% | tt seed 6, 27 C |
+| drift | -25 to 35% | -14.4 to +26.7% | -14.4 to +26.7% | slow_cold |
+| trim_step | 0.5 to 2% | 1.68 to 1.72% | 1.68 to 1.72% | tt |
+| trim_step_mismatch | 0.5 to 2% | 1.61 to 1.90% | 1.59 to 1.88% | tt seed 15 |
 | untrimmed | at least 2 codes | 6 | 6 | slow_cold |
-| untrimmed_mismatch | at least 2 codes | 4 | 3 | slow_cold seed 12 |
-| mismatch_out2 to mismatch_out4 | sigma at most 1 % | 0.40, 0.34, 0.44 % | 0.50, 0.47, 0.47 % | tt, 30 seeds |
-| startup | at most 1000 us | 326 us | 346 us | slow_cold |
-| startup_quiet | at most 0.2 nA | 0.0078 nA | 0.0078 nA | fast_hot |
+| untrimmed_mismatch | at least 2 codes | 4 | 4 | slow_cold seed 11 |
+| mismatch_out2 to mismatch_out4 | sigma at most 1% | 0.44, 0.42, 0.51% | 0.33, 0.44, 0.35% | tt, 30 seeds |
+| startup | at most 1000 us | 325 us | 346 us | slow_cold |
+| startup_quiet | at most 0.2 nA | 0.0077 nA | 0.0077 nA | fast_hot |
 | core_loop_stability | at most 1 dB | 0 dB | 0 dB | every corner |
-| supply_current | at most 150 nA | 99.7 nA | 99.8 nA | tt |
-| noise (stretch) | at most 1 % | 0.083 % | 0.083 % | slow_cold |
-| decoder_bench, decoder_reset | 0 | 0 failures, 0 unknown outputs | the same | RTL and gate level |
-| model_agreement, yield | -3 to 3 %, at least 99 % | not built, pending | | |
-| decoder_setup, decoder_hold, decoder_routed | slack at least 0, no violations | not built, pending | | |
+| supply_current | at most 150 nA | 101.2 nA | 101.2 nA | tt, code +3 |
+| model_agreement (model) | -3 to 3% | +0.84 to +1.90% | +0.85 to +1.89% | fast_hot |
+| yield (model, stretch) | at least 99% | 100% | 100% | 1000 model dies |
+| noise (stretch) | at most 1% | 0.083% | 0.083% | slow_cold |
+| decoder_bench, decoder_reset | 0 | 0 failures, 0 unknown outputs | the same | RTL and routed netlist |
+| decoder_setup (flow) | at least 0 ns | 46.66 ns | the same | slow Liberty |
+| decoder_hold (flow) | at least 0 ns | 52.11 ns | the same | fast Liberty |
+| decoder_routed (flow) | no violation | 0 | the same | detailed router |
 | core_headroom (own row) | at least 0 mV over 4 UT + 50 mV | 62.6 mV | 62.6 mV | fast_hot |
 | core_vds_match (own row) | at most 15 mV | 9.6 mV | 9.6 mV | fast_hot |
 | core_cascode_bias (own row) | at most 15 mV over 1.1 to 1.3 V | 0.28 mV | 0.32 mV | fast_hot |
 
 The untrimmed output sits 6 codes from the top end at slow_cold and 6 from the bottom end
-at fast_hot (the codes bench prints both ends). Over the 30 seeds of the extracted run its
-sigma was 0.90% at slow_cold and 0.60% at fast_hot, about 0.5 and 0.35 codes, and a
-200-seed run of the schematic with ideal thermometer lines gave 1.09% and 0.80% (design
-failures). At the larger figure, the nominal 6 spare codes less 4 sigma leave 3.4.
+at fast_hot (the codes bench prints both ends). The mismatch sigmas of outputs 2 to 4 differ
+between the two columns because the extracted core orders its devices differently, so the
+same seeds draw other values for the bank. The model's mismatch alone spreads the untrimmed
+output by 0.95 to 1.09% (one sigma) over the corners, and all 1000 model dies met every row
+that the model judges.
 
 The drawn core has its own configuration, signoff/core.toml, which judges the extracted
 core alone at the three corners and at the four crossings of doc/crossings.rst. In the
@@ -111,38 +117,42 @@ same CI run it ended in SIGNOFF PASS.
 |---|---|---|
 | DRC (the kit's KLayout deck) | no error | no error |
 | LVS (Magic and netgen, sizes within 1%) | match | match, 69 ports |
-| core_trim_step | 0.5 to 2 % | 1.59 to 1.72 % (ff with wcs passives) |
+| core_trim_step | 0.5 to 2 % | 1.59 to 1.72 % over the corners and crossings |
 | drawn_headroom (own row) | at least 0 mV | 22.0 mV (ff with wcs passives) |
 | drawn_vds_match (own row) | at most 15 mV | 13.2 mV (ff with wcs passives) |
-| core_junctions (own row) | 0 transistors without junction areas | 0 of 96 (18 dummies with every terminal on one net are left out) |
+| core_junctions (own row) | 0 transistors without junction areas | 0 |
 | core_unit_lengths (own row) | 0 units off their length | 0 of 63 |
 | area | | 29,461 um2 |
 
-The whole `.ci/run` took 90.2 CPU-minutes in that run (12.6 minutes on 8 cores). Two later
-clean-clone runs of the same benches, of commits 484eda7 and ba01ad3, took 102.5 and 99.5
-CPU-minutes and gave the same extracted figures, so the aim of 100 CPU-minutes stays on the
-pending list (doc/cpu_time.rst).
+Every planted fault was caught in that run: trim_line_swapped by trim_step (2.85% at
+fast_hot) and core_trim_step, decoder_off_by_one by decoder_bench (254 failures),
+bank_copy_slip by model_agreement (-6.91% at slow_cold) and reversed_unit_lengths by LVS
+and core_trim_step. The whole `.ci/run` took 88.0 CPU-minutes under /usr/bin/time, 13.3
+minutes on 8 cores, against an aim of 100 (doc/cpu_time.rst).
 
 ## Use
 
 The project needs the `signoff` command of this machine kind, which judges every row
 at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
+The pending list is empty, and both configurations end in SIGNOFF PASS.
 
 On a fresh machine of this kind two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages, synthesises the decoder, draws the core, and runs the whole macro at typical from its supply ramp, printing the four outputs and the supply current |
+| `make sim` | installs the Python packages, builds the decoder through the OpenROAD flow, draws the core, and runs the whole macro at typical from its supply ramp, printing the four outputs and the supply current |
 | `make test` | the same set-up and the layout, then `signoff run` on each configuration in signoff/ with its CPU time recorded, the pending list, and pytest |
 
 | Other target | What it does |
 |---|---|
-| `make decoder` | synthesises rtl/trim_decoder.sv into sg13g2 cells and writes build/decoder/trim_decoder.spice, which the macro simulates as the kit's transistors |
+| `make flow` | synthesises rtl/trim_decoder.sv with yosys and places and routes it with the stock OpenROAD flow of $FLOW_HOME into build/flow |
+| `make decoder` | runs the flow if needed and writes the routed netlist (build/decoder/trim_decoder.v) for the Icarus testbench and its SPICE with every placed cell (build/decoder/trim_decoder.spice), which the macro simulates as the kit's transistors |
 | `make layout` | draws the core and writes build/layout/core.gds |
 | `make layout-image` | writes doc/img/core_layout.png from that GDS |
 | `make crossings` | runs each block's bench at the crossings outside CI and writes doc/crossings.rst |
 | `make cpu-doc RUN="..."` | writes doc/cpu_time.rst from the CPU record of the last `make test` |
+| `make plots RUN="..."` | draws the datasheet's curves into doc/img from the run folders of the last `make test` |
 
 One bench alone at one corner runs as `signoff sim signoff/volbias.toml BENCH --corner tt`.
 
@@ -153,10 +163,10 @@ One bench alone at one corner runs as `signoff sim signoff/volbias.toml BENCH --
 | circuits/ | core, trim_array, startup, mirror_bank and the top volbias, one subcircuit a file |
 | layout/ | the drawing of the core and its trim string, and the script of its picture |
 | rtl/, tb/ | trim decoder and its self-checking Icarus testbench |
-| flow/ | decoder synthesis and its netlist conversion |
+| flow/ | decoder synthesis, the OpenROAD flow's settings, constraints and grid, and the netlist conversion |
 | benches/ | ngspice decks, their Python posts and the Python command benches |
-| volbias/ | trim procedure, measurements, ngspice session, bench helpers and the CPU time record |
+| volbias/ | error model, trim procedure, measurements, ngspice session, bench helpers, the datasheet's plots and the CPU time record |
 | crossings/ | the crossing corners, which the core's configuration also includes, and the configuration and runner of the crossings |
 | signoff/ | locked limits, the two configurations and the pending list |
 | tests/ | pytest, planted faults (faults/) and inputs written here (cases/) |
-| doc/ | design review table, design failures, crossings, CPU time and the layout picture |
+| doc/ | datasheet, design review table, design failures, crossings, CPU time and the pictures |
