@@ -147,8 +147,10 @@ def main(workdir):
     database = RESULTS / "6_final.odb"
     if not database.is_file():
         raise FlowError(f"{database} not found (run make flow)")
-    if RTL.is_file() and database.stat().st_mtime < RTL.stat().st_mtime:
-        print(f"warning: {database} is older than {RTL}", file=sys.stderr)
+    if not RTL.is_file():
+        raise FlowError(f"{RTL} not found")
+    if database.stat().st_mtime < RTL.stat().st_mtime:
+        raise FlowError(f"{database} is older than {RTL} (run make flow)")
 
     # each corner alone, with the Liberty that the flow itself loaded for it
     corners = flow_corners(read_text(LOGS / "6_report.log", "final report log"))

@@ -140,3 +140,18 @@ def test_bench_without_result_fails(tmp_path):
     assert result.returncode != 0
     assert "flow bench:" in result.stderr
     assert "=" not in result.stdout
+
+
+def test_database_older_than_the_rtl_fails(tmp_path, monkeypatch):
+    results = tmp_path / "results"
+    results.mkdir()
+    database = results / "6_final.odb"
+    database.write_text("odb")
+    rtl = tmp_path / "trim_decoder.sv"
+    rtl.write_text("module trim_decoder; endmodule\n")
+    os.utime(database, (1_000_000, 1_000_000))
+    monkeypatch.setattr(flow, "RESULTS", results)
+    monkeypatch.setattr(flow, "RTL", rtl)
+    monkeypatch.setattr(flow.shutil, "which", lambda name: "/bin/true")
+    with pytest.raises(flow.FlowError, match="older than"):
+        flow.main(tmp_path)
