@@ -521,4 +521,5 @@ same run.
      - unit lengths differ in LVS, step 4.96% at fast_hot
 
 The whole .ci/run took 88.0 CPU-minutes under /usr/bin/time, 13.3 minutes on 8 cores,
-against an aim of 100 (doc/cpu_time.rst gives each configuration).
+against an aim of 100 (doc/cpu_time.rst gives each configuration). A later clean-clone
+run of commit c30e2a2 gave the same figures and took 94.4 CPU-minutes.

@@ -128,7 +128,10 @@ Every planted fault was caught in that run: trim_line_swapped by trim_step (2.85
 fast_hot) and core_trim_step, decoder_off_by_one by decoder_bench (254 failures),
 bank_copy_slip by model_agreement (-6.91% at slow_cold) and reversed_unit_lengths by LVS
 and core_trim_step. The whole `.ci/run` took 88.0 CPU-minutes under /usr/bin/time, 13.3
-minutes on 8 cores, against an aim of 100 (doc/cpu_time.rst).
+minutes on 8 cores, against an aim of 100 (doc/cpu_time.rst). A later clean-clone run of
+commit c30e2a2, which changed only documents and a check of the flow bench, ended in
+SIGNOFF PASS for both configurations with the same figures and took 94.4 CPU-minutes,
+so the time varies by several percent from run to run on this machine.
 
 ## Use
 
