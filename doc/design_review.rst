@@ -241,6 +241,6 @@ failures. Rows 17 to 24 name their own runs.
        the model and the flow were added. Readings of the whole macro are now steps of a
        paused DC sweep, gmin falls by 3 a step, the mismatch bench grounds the coupling
        capacitors too, and the transient benches print every 5 us. With the model, the
-       flow and their faults, the .ci/run of a clean clone of commit a2f2b7b took 88.0
-       CPU-minutes (13.3 minutes on 8 cores).
+       flow and their faults, clean-clone runs of .ci/run took 88.0 CPU-minutes (commit
+       a2f2b7b, 13.3 minutes on 8 cores) and 94.4 CPU-minutes (commit c30e2a2).
      - the CPU time record of the clean-clone run, and its pytest cases.
