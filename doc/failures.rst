@@ -8,7 +8,12 @@ untrimmed mismatch and the drawn core were closed. Figures of the failing versio
 from ngspice runs of those versions at the three sign-off corners, made outside the
 benches or with ``signoff sim`` on the working tree, and not kept. In the first group,
 figures of the fixed design name their bench and come from the schematic in the CI run of
-commit db24f08; in the second, they come from the runs that each entry names.
+commit db24f08; in the second, they come from the runs that each entry names. The third
+group was met while the model, the decoder flow and the datasheet were added. Its figures
+come from ``signoff sim`` or the bench's own command on the working tree between commits
+deaac73 and a2f2b7b, with the extracted core and the run folders of the clean-clone runs,
+two versions side by side where an entry compares them, unless the entry names a
+clean-clone run.
 
 First cut
 =========
@@ -349,8 +354,8 @@ Transient benches held to 1 us steps
 
 The start-up, supply and function benches ran their 2 to 3 ms transients with a print step
 of 1 us, which also capped the time step, so every run took at least 2,000 to 3,000 steps
-of the whole macro with its extracted core, and the three benches took 11 CPU-minutes of a
-clean-clone run. The start-up settles in 200 to 350 us and every figure is read from
+of the whole macro with its extracted core. In the clean-clone run of commit 545fe5e their
+runs lasted about 11 of the 107 minutes that all its bench runs lasted together. The start-up settles in 200 to 350 us and every figure is read from
 settled windows of 0.3 to 0.5 ms.
 
 Fix: a print step of 5 us, with ngspice's own step control left to follow the ramp and the
