@@ -41,7 +41,7 @@ DECODER_BUILD := build/decoder
 DECODER_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 FLOW_RESULTS := build/flow/results/ihp-sg13g2/trim_decoder/base
 FLOW_SOURCES := rtl/trim_decoder.sv flow/run.sh flow/synth_decoder.tcl flow/config.mk \
-	flow/trim_decoder.sdc flow/pdn.tcl flow/make_tracks.tcl flow/fastroute.tcl
+	flow/trim_decoder.sdc flow/pdn.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/keep_buffers.tcl
 
 .PHONY: flow decoder decoder-sim
 

@@ -6,19 +6,26 @@ from volbias.ngspice import Session
 TEMPERATURES = (0, 27, 70)
 SUPPLIES = (1.1, 1.2, 1.3)
 REFERENCE = (27, 1.2)
+FIGURES = {0: "drift_pct", 1: "high_drift_pct"}
 
+# one trim walk in the low range, then every condition in both ranges
 with Session(run_folder()) as session:
     macro, result = production_trim(session, corner())
-    readings = {REFERENCE: macro.outputs()[0]}
-    for temp in TEMPERATURES:
-        for vdd in SUPPLIES:
-            if (temp, vdd) != REFERENCE:
-                readings[temp, vdd] = macro.outputs(temp=temp, vdd=vdd, hold=vdd / 2)[0]
+    readings = {}
+    for range_high in (0, 1):
+        macro.set(range_high=range_high)
+        for temp in TEMPERATURES:
+            for vdd in SUPPLIES:
+                readings[range_high, temp, vdd] = macro.outputs(temp=temp, vdd=vdd, hold=vdd / 2)[0]
 
-rows = [(temp, vdd, current) for (temp, vdd), current in sorted(readings.items())]
-record(run_folder() / "drift.tsv", ("temp_c", "vdd_v", "current_a"), rows)
+for range_high, name in ((0, "drift.tsv"), (1, "drift_high.tsv")):
+    rows = [(temp, vdd, current) for (state, temp, vdd), current in sorted(readings.items()) if state == range_high]
+    record(run_folder() / name, ("temp_c", "vdd_v", "current_a"), rows)
 
-reference = readings.pop(REFERENCE)
-for value in drift_pct(list(readings.values()), reference):
-    emit("drift_pct", value)
+for range_high, figure in FIGURES.items():
+    reference = readings[(range_high, *REFERENCE)]
+    others = [current for (state, temp, vdd), current in readings.items()
+              if state == range_high and (temp, vdd) != REFERENCE]
+    for value in drift_pct(others, reference):
+        emit(figure, value)
 emit("code", result.code)

@@ -1,8 +1,8 @@
-* whole macro, trim bus through 1 kohm, outputs held by sources
+* whole macro, trim bus and range through 1 kohm, outputs held by sources
 .include circuits/core.spice
 .include circuits/volbias.spice
 
-xdut vdd vss trim0 trim1 trim2 trim3 trim4 trim5 iout1 iout2 iout3 iout4 volbias
+xdut vdd vss trim0 trim1 trim2 trim3 trim4 trim5 range_high iout1 iout2 iout3 iout4 volbias
 vss vss 0 0
 
 * trim code as a voltage, -32 to 31, driven on the bus in two's complement
@@ -21,6 +21,11 @@ rbus2 bus2 trim2 1k
 rbus3 bus3 trim3 1k
 rbus4 bus4 trim4 1k
 rbus5 bus5 trim5 1k
+
+* output range, 0 for 20 nA and 1 for 100 nA, driven at vdd levels
+vrange range 0 0
+brange rangebus 0 v = v(vdd) * v(range)
+rrange rangebus range_high 1k
 
 vout1 iout1 0 {vdd/2}
 vout2 iout2 0 {vdd/2}

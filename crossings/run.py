@@ -7,7 +7,8 @@ from pathlib import Path
 CONFIG = "crossings/volbias.toml"
 OUT = Path("build/crossings")
 CROSSINGS = ["ss_hot", "ff_hot_low", "ff_wcs", "ss_bcs"]
-BENCHES = ["core", "stability", "codes", "startup", "mismatch", "trim", "drift", "function", "events"]
+BENCHES = ["core", "stability", "codes", "startup", "startup_high", "mismatch", "trim", "drift", "function", "events",
+           "range"]
 
 # label, what it covers, benches, corners, --at settings
 GROUPS = [
@@ -31,6 +32,8 @@ The three sign-off corners pair slow transistors with cold, low supply and high-
 passives, and fast ones with hot, high supply and low-resistance passives. The runs below
 take each block's bench once, outside CI, at the crossings that those corners leave out,
 and run the start-up at the ends of the trim code, from slow ramps and after supply dips.
+The trim, drift and mismatch benches read both ranges, startup_high starts the macro in the
+high range, and range changes the range and the code while the macro runs.
 Every figure comes from the macro at commit {commit}, with its core extracted from the drawn
 layout and the other blocks as schematics, run as the command above each block shows.
 A row that a run misses, and a run that fails, is listed as printed. The drawn core is also

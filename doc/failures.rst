@@ -362,3 +362,109 @@ Fix: a print step of 5 us, with ngspice's own step control left to follow the ra
 code load. Start-up at slow_cold settled at 324.6 us against 325.5 us and took 25 CPU-s
 against 92, the supply current at tt read 101.17 nA against 101.18 nA in 23 CPU-s against
 53, and function at fast_hot read +0.2990% against +0.2993% in 55 CPU-s against 134.
+
+High range
+==========
+
+This group was met while the high range was added to the bank. Its figures come from
+``signoff sim`` of one bench at one corner on the working tree, with the extracted core and
+the bank's schematic, or from ngspice operating points of the whole macro's deck that those
+runs wrote, as each entry says. The runs were not kept.
+
+Off units leaked into the bank's reference
+------------------------------------------
+
+The first high-range units were switched off at their sources, with their finger drains left
+floating. At ff and 70 C an off source switch leaks up to 0.3 nA, which reached vbn through
+the unit's cascode, and with the core's 8/2 cascode in each unit the four off cascodes'
+drain junctions and gates leaked 0.66% of the low-range output into vbn.
+
+Fix: a 0.3/1 PMOS pull-down holds each off unit's finger drain at vss, so the switch's
+leakage goes there, and every unit's cascode is 2/2. The model bench's block simulation
+prints what the off units still put into vbn (off_leak_na, off_leak_pct).
+
+Sinks lost their headroom at 100 nA
+-----------------------------------
+
+With the cascode bias fixed at its low-range value, the sinks held 101 to 117 mV of VDS at
+100 nA with an output at 0.3 V, and output 1 moved 3.7 to 5.5% across its voltage range.
+These figures are the review's, from its own test decks (Design review of the plan,
+finding 25), not from a run of this project.
+
+Fix: the cascode bias diode is four 0.3/100 fingers in the low range and one in the high
+range, so vcn rises with the sinks' inversion level, and the sinks and their cascodes are
+split into the fingers that the layout will draw (two 1.75/200 and two 24/8 each).
+
+Switches of the cascode bias drew gate current
+----------------------------------------------
+
+The first switches under the cascode bias's diode fingers were 0.5/10, held on at vdd by
+the decoder's range line or by vdd itself. Each drew 2.6 nA of gate current at tt (0.53 nA
+per square micrometre at 1.2 V), and the low-range supply current read 114.8 nA at tt
+(supply bench) against 101.2 nA before the high range.
+
+Fix: minimum 0.15/0.13 switches. An off one still leaks only 0.14 nA of the bias's 10 nA at
+ff and 70 C, and an operating point of the supply bench's deck at tt read 104.3 nA.
+
+High range lost the gate current of its own copy units
+------------------------------------------------------
+
+The four high-range units' eight 2/40 fingers draw gate current from vbp only when they are
+on: 16 pA a finger at tt in saturation, and 2.0 to 2.2 times that with their channel at
+zero VDS. The core's PMOS diode supplies that current, so the mirror's M1 branch and every
+copy of vbp fell short in the high range only, and the high range over the low read 1.2%
+under 5 at tt and 3.4% under at ff and 70 C (operating points of the trim bench's deck).
+
+Fix: a ballast of four 2/40 fingers on vbp with source and drain tied together, held at vdd
+(in inversion at zero VDS) in the low range and at vss (off) in the high range by two
+minimum switches on range_on. Four fingers at zero VDS draw what eight draw in saturation,
+so vbp carries the same gate load in both ranges: vbp moved 0.01 mV at tt and 0.08 mV at ff
+and 70 C between the ranges, and over 30 seeds at tt the ratio's error was -0.28% on
+average with a sigma of 0.40% (trim bench).
+
+Rows that re-checked the extraction
+-----------------------------------
+
+Two rows of the core's own configuration, core_junctions and core_unit_lengths, read the
+extracted netlist for transistors without junction areas and for string units off their
+drawn length. Sign-off's LVS and extraction already check both, so the rows and their bench
+were removed. Their one reading, in the .ci/run of a clean clone of commit a2f2b7b: 0
+transistors without junction areas and 0 of 63 units off their length.
+
+Copy units' cascodes starved their fingers
+------------------------------------------
+
+The first copy units had 2/2 cascodes at vcp, where the core's mirror has 8/2. At 20 nA the
+narrower cascode needs about 34 mV more VSG, so the units' fingers sat at 95 mV of VSD
+against 129 mV on the core's side, near the edge of weak-inversion saturation. The units
+copied the core's M1 branch 3.3% low at tt and 6.0% low at ss and 0 C (operating points of
+the model bench's block deck), and the untrimmed output at slow_cold fell from 13.1 to
+12.2 nA, which left the codes bench's spare counts at slow_cold at 2 nominally and at -1 to
+2 over the first 13 seeds, against the limit of 2.
+
+Fix: 2/0.3 cascodes, whose VSG is close to the 8/2's, so the fingers keep the core's VSD
+within 3 to 8 mV and the copy is 0.28% low at tt, 1.09% at ss and 0 C and 0.10% at ff and
+70 C (the same block deck). The width stays 2 um, because an off unit's cascode drain sits
+on vbn: four off 8/2 cascodes leaked 120 pA into vbn at ff and 70 C, four 2 um ones 30 pA.
+
+Off copy units held only by leakage
+-----------------------------------
+
+With only the finger drains pulled down, an off unit's finger sources were held between its
+off source switch and its off fingers, and its finger drains between the fingers and the
+pull-down's own threshold: a chain of devices that all carry a few picoamperes. In the codes
+bench at slow_cold, 6 of the first 13 mismatch samples failed at their first point (code
++31), where gmin stepping, source stepping and the transient operating point all gave up
+after about 3 minutes each; started from the node voltages of the same deck without
+mismatch, sample 1 converged but its sweep took 4.3 minutes against 1.1 for the nominal.
+A 1 Gohm resistor on either node made the same sample converge in a normal time, so the
+unit's floating nodes were the cause.
+
+Fix: a second 0.3/1 PMOS pull-down, on range_on like the first, holds an off unit's finger
+sources about a threshold above vss, and the always-on unit has the same device held off.
+Sample 1's sweep then took 67 s with 7,538 iterations, like the nominal, and the first 8
+samples at slow_cold all converged with 3 to 5 codes to spare (codes bench). The fingers'
+gate load on vbp still differs by 2 pA at tt and 3 pA at fast_hot between the ranges (model
+bench). Starting each sample from the node voltages of the deck without mismatch was tried
+and dropped: with 577 node sets the same sweep took 120 s against 54 s from the three of
+the running guess, with about the same number of iterations.

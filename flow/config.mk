@@ -34,5 +34,6 @@ export DONT_BUFFER_PORTS = 1
 # fill only: a decap_8 leaks 0.66 nA at tt, a large share of the macro's supply margin
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
+export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep_buffers.tcl
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl

@@ -1,6 +1,9 @@
 module trim_decoder (
     input  logic [5:0]  code,
-    output logic [62:0] therm
+    input  logic        range_high,
+    output logic [62:0] therm,
+    output logic        range_on,
+    output logic        range_off
 );
 
     // two's-complement code, so count = code + 32 and a cleared trim register gives count 32
@@ -12,5 +15,9 @@ module trim_decoder (
         for (int k = 1; k <= 63; k++)
             therm[k - 1] = count >= 6'(k);
     end
+
+    // output range lines
+    assign range_on  = range_high;
+    assign range_off = ~range_high;
 
 endmodule

@@ -15,6 +15,7 @@ from volbias.measure import (
     noise_pct,
     read_table,
     settling,
+    settling_after,
     spare_codes,
     spare_ends,
     vds_figures,
@@ -101,6 +102,87 @@ def test_last_sample_outside_band():
 def test_settling_rejects(time, value):
     with pytest.raises(ValueError):
         settling(time, value)
+
+
+# settling after an event
+
+EVENTS = (0.5e-3, 1.5e-3, 2.5e-3)
+
+
+def step_record(first, second, third, tau=TAU):
+    """First order from one level to the next at each event, sampled every 1 us."""
+    time = np.linspace(0, 3.5e-3, 3501)
+    value = np.full(time.size, first)
+    for event, start, end in zip(EVENTS, (first, second), (second, third)):
+        after = time >= event
+        value[after] = end + (start - end) * np.exp(-(time[after] - event) / tau)
+    return time, value
+
+
+def test_settling_after_fall_and_rise():
+    # 5 to 1 and back: the fall starts 4 finals out, the rise 0.8 of a final
+    time, value = step_record(1.0, 5.0, 1.0)
+    rise, final = settling_after(time, value, EVENTS[0], EVENTS[1], 0.05, 0.2e-3)
+    assert rise == pytest.approx(TAU * math.log(0.8 / 0.05), rel=2e-3)
+    assert final == pytest.approx(5.0, rel=1e-6)
+    fall, final = settling_after(time, value, EVENTS[1], EVENTS[2], 0.05, 0.2e-3)
+    assert fall == pytest.approx(TAU * math.log(4 / 0.05), rel=2e-3)
+    assert final == pytest.approx(1.0, rel=1e-6)
+
+
+def test_settling_after_counts_from_its_own_event():
+    time, value = step_record(1.0, 5.0, 1.0, tau=2 * TAU)
+    fall, _ = settling_after(time, value, EVENTS[1], EVENTS[2], 0.05, 0.2e-3)
+    assert fall == pytest.approx(2 * TAU * math.log(4 / 0.05), rel=5e-3)
+
+
+def test_settling_after_reads_the_segment_alone():
+    # a later event far outside the band must not count against the segment before it
+    time, value = step_record(1.0, 1.0, 10.0)
+    assert settling_after(time, value, EVENTS[0], EVENTS[1], 0.05, 0.2e-3) == (0.0, pytest.approx(1.0))
+
+
+def test_settling_after_tighter_band_takes_longer():
+    time, value = step_record(1.0, 1.017, 1.0)
+    loose, _ = settling_after(time, value, EVENTS[0], EVENTS[1], 0.05, 0.2e-3)
+    tight, _ = settling_after(time, value, EVENTS[0], EVENTS[1], 0.01, 0.2e-3)
+    assert loose == 0.0
+    assert tight == pytest.approx(TAU * math.log(0.017 / 1.017 / 0.01), rel=2e-2)
+
+
+def test_settling_after_still_moving():
+    time, value = step_record(1.0, 5.0, 1.0, tau=4 * TAU)
+    with pytest.raises(ValueError, match="still moves"):
+        settling_after(time, value, EVENTS[1], EVENTS[2], 0.05, 0.2e-3)
+
+
+def test_settling_after_slow_ramp_is_moving():
+    time = np.linspace(0, 2e-3, 2001)
+    value = 1 + 50.0 * time
+    with pytest.raises(ValueError, match="still moves"):
+        settling_after(time, value, 0.5e-3, 2e-3, 0.05, 0.2e-3)
+
+
+@pytest.mark.parametrize("event, stop", [(-1e-3, 1e-3), (3e-3, 4e-3), (2e-3, 1e-3), (1e-3, 1.1e-3)])
+def test_settling_after_rejects_segment(event, stop):
+    time, value = step_record(1.0, 5.0, 1.0)
+    with pytest.raises(ValueError):
+        settling_after(time, value, event, stop, 0.05, 0.2e-3)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "reversed", "zero"])
+def test_settling_after_rejects_record(case):
+    time, value = step_record(1.0, 5.0, 1.0)
+    if case == "nan":
+        value[2000] = math.nan
+    elif case == "short":
+        value = value[:-1]
+    elif case == "reversed":
+        time = time[::-1]
+    else:
+        value = np.zeros_like(value)
+    with pytest.raises(ValueError):
+        settling_after(time, value, EVENTS[1], EVENTS[2], 0.05, 0.2e-3)
 
 
 # window mean

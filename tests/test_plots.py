@@ -12,7 +12,7 @@ from volbias.plots import InputError, supply_of
 ROOT = Path(__file__).parent.parent
 SUPPLY = {"tt": 1.2, "slow_cold": 1.1, "fast_hot": 1.3}
 UNTRIMMED = {"tt": 19e-9, "slow_cold": 13e-9, "fast_hot": 31e-9}
-NAMES = ("drift.png", "codes.png", "startup.png", "output_voltage.png", "noise.png")
+NAMES = ("drift.png", "codes.png", "startup.png", "output_voltage.png", "noise.png", "range_change.png")
 
 
 def write_table(path, header, rows):
@@ -45,6 +45,12 @@ def make_run(folder):
         density = 1e-12 / np.sqrt(frequency) + 7e-14
         write_table(noise / "noise.txt", ("frequency", "density"), np.column_stack((frequency, density)))
         (noise / "run.sp").write_text(f"* run at {corner}\n.temp 27\n.param vdd={vdd}\n.end\n")
+
+        time = np.linspace(-0.1e-3, 1.05e-3, 116)
+        level = ((time > -1e-9) & (time < 0.4e-3 - 1e-9)).astype(float)
+        current = 20e-9 * (1 + 4 * level)
+        write_table(spec / "range" / corner / "range.tsv", ("time", "iout1", "range_high"),
+                    np.column_stack((time, current, level)))
     return folder
 
 
@@ -71,7 +77,7 @@ def edit(path, old, new):
 
 # plots
 
-def test_five_plots(run, tmp_path):
+def test_every_plot(run, tmp_path):
     output = tmp_path / "img"
     written = plots.write_plots(run, "synthetic run", output)
     assert sorted(path.name for path in written) == sorted(NAMES)
@@ -107,7 +113,7 @@ def test_empty_run_name(run, tmp_path):
 # missing or garbled input
 
 RECORDS = ["drift/slow_cold/drift.tsv", "codes/tt/codes.tsv", "startup/fast_hot/startup.txt",
-           "noise/tt/output.txt", "noise/slow_cold/noise.txt"]
+           "noise/tt/output.txt", "noise/slow_cold/noise.txt", "range/tt/range.tsv"]
 
 
 @pytest.mark.parametrize("record", RECORDS)
@@ -116,7 +122,7 @@ def test_missing_file(run, tmp_path, record):
     fails(run, tmp_path, "does not exist")
 
 
-@pytest.mark.parametrize("bench", ["drift", "codes", "startup", "noise"])
+@pytest.mark.parametrize("bench", ["drift", "codes", "startup", "noise", "range"])
 def test_missing_corner(run, tmp_path, bench):
     for path in sorted((run / "spec" / bench / "fast_hot").iterdir()):
         path.unlink()
@@ -130,6 +136,7 @@ def test_missing_corner(run, tmp_path, bench):
     ("startup/tt/startup.txt", "iout1", "iout2"),
     ("noise/fast_hot/output.txt", "v-sweep", "sweep"),
     ("noise/tt/noise.txt", "density", "onoise"),
+    ("range/slow_cold/range.tsv", "range_high", "range"),
 ])
 def test_missing_column(run, tmp_path, record, old, new):
     edit(run / "spec" / record, old, new)
@@ -185,7 +192,7 @@ def test_codes_in_any_order(run, tmp_path):
     path = run / "spec" / "codes" / "tt" / "codes.tsv"
     lines = path.read_text().splitlines()
     path.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
-    assert len(plots.write_plots(run, "synthetic run", tmp_path / "img")) == 5
+    assert len(plots.write_plots(run, "synthetic run", tmp_path / "img")) == len(NAMES)
 
 
 @pytest.mark.parametrize("change", ["drop", "repeat", "other"])
@@ -217,6 +224,37 @@ def test_noise_short_of_band(run, tmp_path):
     path = run / "spec" / "noise" / "tt" / "noise.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:-15]) + "\n")
     fails(run, tmp_path, "short of")
+
+
+def test_range_changes_read(run):
+    time, current, (rise, fall) = plots.read_range(run / "spec" / "range" / "tt")
+    assert rise == pytest.approx(0.0, abs=1e-9)
+    assert fall == pytest.approx(0.4e-3, abs=1e-9)
+    assert current.max() == pytest.approx(100e-9)
+
+
+@pytest.mark.parametrize("change", ["never", "stays", "twice", "starts high"])
+def test_range_not_one_change_each_way(run, tmp_path, change):
+    path = run / "spec" / "range" / "fast_hot" / "range.tsv"
+    table = np.loadtxt(path, skiprows=1)
+    if change == "never":
+        table[:, 2] = 0
+    elif change == "stays":
+        table[table[:, 0] > 0, 2] = 1
+    elif change == "twice":
+        table[-10:-5, 2] = 1
+    else:
+        table[0, 2] = 1
+    write_table(path, ("time", "iout1", "range_high"), table)
+    fails(run, tmp_path, "rising once and falling once")
+
+
+def test_range_current_not_positive(run, tmp_path):
+    path = run / "spec" / "range" / "tt" / "range.tsv"
+    table = np.loadtxt(path, skiprows=1)
+    table[50, 1] = 0
+    write_table(path, ("time", "iout1", "range_high"), table)
+    fails(run, tmp_path, "not positive")
 
 
 def test_no_spec_folder(tmp_path):

@@ -6,6 +6,9 @@ from volbias.trim import HIGHEST_CODE, LOWEST_CODE, RESET_CODE
 
 TARGET = 20e-9
 
+# range_high = 1 sets every output to five times the low range's current
+RANGE_RATIO = 5
+
 # the trim range over every corner, 7 to 53 nA, sits well inside these bounds
 RUNNING = (0.25 * TARGET, 4 * TARGET)
 
@@ -49,9 +52,10 @@ def pin_levels(code, vdd):
     return [vdd if bus >> bit & 1 else 0.0 for bit in range(6)]
 
 
-def running(output, kickb, vdd):
+def running(output, kickb, vdd, range_high=0):
     # an operating point can land on the zero-current state of the self-biased core
-    if not RUNNING[0] < output < RUNNING[1]:
+    scale = RANGE_RATIO if range_high else 1
+    if not RUNNING[0] * scale < output < RUNNING[1] * scale:
         raise SystemExit(f"output 1 is {output:.4g} A, so the operating point is not the running state")
     if kickb < 0.9 * vdd:
         raise SystemExit(f"kickb is {kickb:.3g} V against {vdd:.3g} V, so the start-up circuit is still injecting")

@@ -53,11 +53,16 @@ SWEEP_OPTIONS = "noopiter gminfactor=3"
 RUNNING_GUESS = ".nodeset v(xdut.vbp)={vdd - 0.4} v(xdut.vbn)=0.1 v(xdut.x)=0.5"
 
 
-def deck(corner, supply, code=RESET_CODE, nodeset="", static=False):
+def deck(corner, supply, code=RESET_CODE, nodeset="", static=False, range_high=None):
     """A deck of the whole macro; static decks hold no coupling capacitors, which no DC solution sees."""
     fixture = FIXTURE.read_text()
     if CODE_SOURCE not in fixture:
         raise NgspiceError(f"{FIXTURE} has no line '{CODE_SOURCE}'")
+    range_source = "vrange range 0 0"
+    if range_high is not None:
+        if range_source not in fixture:
+            raise NgspiceError(f"{FIXTURE} has no line '{range_source}'")
+        fixture = fixture.replace(range_source, f"vrange range 0 {range_high}")
 
     # the drawn core comes extracted in signoff's netlist, never from the fixture's schematic
     cells = defined_cells(corner["netlist"])
@@ -95,7 +100,8 @@ class Macro:
     def __init__(self, session, corner, temp=None):
         self.session = session
         self.corner = corner
-        self.state = {"code": RESET_CODE, "vdd": corner["vdd"], "temp": temp, "hold": corner["vdd"] / 2}
+        self.state = {"code": RESET_CODE, "vdd": corner["vdd"], "temp": temp, "hold": corner["vdd"] / 2,
+                      "range_high": 0}
         self.restart = True
         self.points = 0
         self._load()
@@ -116,6 +122,7 @@ class Macro:
             self.session.command(f"option temp={self.state['temp']}")
         for k in range(1, 5):
             self.session.alter(f"vout{k}", self.state["hold"])
+        self.session.alter("vrange", self.state["range_high"])
         if options:
             self.session.command(f"option {options}")
         self.restart = True
@@ -129,7 +136,8 @@ class Macro:
         if self.session.used_transient_op:
             raise NgspiceError("the operating point fell back to a transient one")
         outputs = [-self.session.vector(f"vout{k}#branch")[-1].real for k in range(1, 5)]
-        running(outputs[0], self.session.vector("xdut.xstartup.kickb")[-1].real, self.state["vdd"])
+        running(outputs[0], self.session.vector("xdut.xstartup.kickb")[-1].real, self.state["vdd"],
+                self.state["range_high"])
         return outputs
 
     def _solve(self):
@@ -149,7 +157,7 @@ class Macro:
         self.points = self.session.vector("v-sweep").size
         return outputs
 
-    def set(self, code=None, vdd=None, temp=None, hold=None):
+    def set(self, code=None, vdd=None, temp=None, hold=None, range_high=None):
         if code is not None:
             self.state["code"] = code
         if vdd is not None:
@@ -163,6 +171,12 @@ class Macro:
             for k in range(1, 5):
                 self.session.alter(f"vout{k}", hold)
             self.state["hold"] = hold
+        if range_high is not None:
+            if range_high not in (0, 1):
+                raise ValueError(f"range_high is {range_high!r}, not 0 or 1")
+            # the range pin is driven at vdd levels through 1 kohm, like the trim bus
+            self.session.alter("vrange", range_high)
+            self.state["range_high"] = range_high
 
     def outputs(self, **conditions):
         self.set(**conditions)

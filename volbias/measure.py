@@ -71,6 +71,28 @@ def settling(time, value, tolerance=0.05, window=0.5e-3):
     return float(settle), final, float(100 * slope / abs(final) * 1e-3)
 
 
+def settling_after(time, value, event, stop, tolerance, window, moving=0.1):
+    """Settling time from an event, read on the record from the event to stop, and the final value."""
+    time, value = _waveform(time, value)
+    if not time[0] <= event < stop <= time[-1]:
+        raise ValueError(f"segment {event} to {stop} outside record {time[0]} to {time[-1]}")
+    inside = (time > event) & (time < stop)
+    t = np.concatenate(([event], time[inside], [stop]))
+    v = np.concatenate(([np.interp(event, time, value)], value[inside], [np.interp(stop, time, value)]))
+    settle, final, slope = settling(t, v, tolerance=tolerance, window=window)
+
+    # a final value read while the output still moves would shift the band itself
+    drift_pct = abs(slope) * window * 1e3
+    if drift_pct > moving * 100 * tolerance:
+        raise ValueError(
+            f"output still moves {drift_pct:.3g}% over the last {window * 1e6:.0f} us of the segment "
+            f"from {event * 1e6:.0f} us, more than {moving:g} of the {100 * tolerance:g}% band"
+        )
+    if not math.isfinite(settle):
+        raise ValueError(f"output never settled within {100 * tolerance:g}% after {event * 1e6:.0f} us")
+    return settle - event, final
+
+
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 

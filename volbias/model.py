@@ -1,13 +1,20 @@
 """Error model of volbias.
 
-    I(c, T, VDD) = A_copy V_R(T) / R(c, T)
-    V_R(T)       = (k T / q) ln(8 a_p) + d_inv + (dVT_1 - dVT_2) / n
-    R(c, T)      = R_base rho (1 + tc1 (T - 27)) (1 + s)^(63 - c) + R_sw(c)
+    I_out(c, T, VDD) = (1 + e_sink) [A_range A_copy (1 + e_unit) (I - I_gp) + I_off - I_gn]
+    I                = V_R(T, I) / R(c, T)
+    V_R(T)           = (k T / q) ln(8 a_p) + d_inv + (dVT_1 - dVT_2) / n,  a_p = 1 - I_gp / I
+    R(c, T)          = R_base rho (1 + tc1 (T - 27)) (1 + s)^(63 - c) + R_sw(c)
 
-The ratios that the design intends (8, a_p = 1, A_copy = 1, s and R_base) are constants.
-Device behaviour at a process corner (d_inv, n, rho, tc1, R_sw, the bank's copy error and
-the mirrors' gm / I) comes from block simulations, held in Blocks. A Die adds process and
-mismatch to them.
+I is m2's branch, the string's current. I_gp is the gate current that the 2/40 fingers on
+vbp put into that node, so the pmos diode and every copy of it carry I - I_gp: m1's branch
+falls short of m2's, and so does the bank's input. e_unit is the copy units' own error,
+I_off the off units' leakage into the bank's vbn (low range only), I_gn the gate current
+that the reference and the sinks draw from vbn, and e_sink output 1 against the reference.
+
+The ratios that the design intends (8, a_p = 1, A_copy = 1, A_range = 1 or 5, s and R_base)
+are constants. Device behaviour at a process corner (d_inv, n, rho, tc1, R_sw, I_gp, e_unit,
+I_off, I_gn, e_sink and the mirrors' gm / I) comes from block simulations, held in Blocks.
+A Die adds process and mismatch to them.
 """
 import math
 import re
@@ -16,6 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
+from volbias.bench import RANGE_RATIO
 from volbias.measure import drift_pct, spare_ends, steps_pct
 from volbias.trim import HIGHEST_CODE, LOWEST_CODE, RESET_CODE, trim
 
@@ -34,7 +42,9 @@ COUNTS = np.arange(LOWEST_CODE, HIGHEST_CODE + 1) + 32
 PAIR_UNIT = (8, 20)
 PMOS_FINGER = (2, 40)
 PMOS_FINGERS = 2
-BANK = (3.5, 200)
+BANK_FINGER = (1.75, 200)
+BANK_FINGERS = 2
+HIGH_UNITS = RANGE_RATIO - 1
 UNIT_WIDTH = 0.5
 
 # the kit's mismatch parameters: threshold in V um, current factor in um, rhigh sheet in % um,
@@ -58,6 +68,12 @@ SUPPLIES = (1.1, 1.2, 1.3)
 SPARE_CONDITIONS = ((0, 1.1), (70, 1.3))
 TEMPERATURES = (0, 27, 70)
 CAUSES = ("output", "step", "spare", "drift")
+
+# the high range's own limits, read after the low range's trim
+HIGH_TARGET = RANGE_RATIO * TARGET
+HIGH_OUTPUT_PCT = 3
+HIGH_DRIFT_PCT = (-25, 35)
+HIGH_CAUSES = ("output", "drift")
 
 
 class ModelError(ValueError):
@@ -94,38 +110,44 @@ def unit_length_um(k, design):
 class Blocks:
     """Device behaviour at one process corner, from the block simulations.
 
-    Arrays run over temps (first axis) and the bias grid current, gate or vout (second).
+    Arrays run over temps and the bias grid current (m2's branch), vout or supply; those of
+    the bank carry the range first, low then high.
     """
     temps: tuple
     current: np.ndarray
     v_r: np.ndarray         # V, m2's source at equal pair currents
     slope: np.ndarray       # n, the pair's slope factor
     gm_pmos: np.ndarray     # 1/V, gm / I of a pmos mirror device
-    gm_bank: np.ndarray     # 1/V, gm / I of a bank device
-    copy: np.ndarray        # bank output 1 over its input, less one, at vout_ref
+    gate_vbp: np.ndarray    # A, gate current into vbp, by range
+    unit: np.ndarray        # the copy units over range ratio times m1's branch, less one, at supply_ref, by range
+    off_leak: np.ndarray    # A, the off units' drain current into the bank's vbn, low range
+    gate_vbn: np.ndarray    # A, gate current of the reference and sinks from the bank's vbn, by range
+    gm_bank: np.ndarray     # 1/V, gm / I of the reference, by range
+    sink: np.ndarray        # output 1 over the reference, less one, at vout_ref, by range
     vout: np.ndarray
-    copy_vout: np.ndarray   # change of that copy error with output voltage, at 20 nA
+    sink_vout: np.ndarray   # that sink error against output voltage at 20 nA a unit, by range
     vout_ref: float
-    gate: np.ndarray
-    r_switch: np.ndarray    # ohm, one on switch against its gate voltage
+    supply: np.ndarray
+    unit_vdd: np.ndarray    # the copy units' error against supply at 20 nA a unit, by range
+    supply_ref: float
+    r_switch: np.ndarray    # ohm, one on switch against supply, which drives its gate
     rho: float              # a string unit at 27 C over its design value
     tc1: float              # 1/K
 
     def __post_init__(self):
-        grids = {"current": self.current, "vout": self.vout, "gate": self.gate}
+        grids = {"current": self.current, "vout": self.vout, "supply": self.supply}
         for name, grid in grids.items():
             grid = np.asarray(grid, dtype=float)
             if grid.ndim != 1 or grid.size < 2 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
                 raise ModelError(f"block grid {name} must rise and hold two or more finite values")
         if list(self.temps) != sorted(set(self.temps)) or not self.temps:
             raise ModelError(f"temperatures {self.temps} must rise")
-        shapes = {
-            "v_r": self.current, "gm_pmos": self.current, "gm_bank": self.current, "copy": self.current,
-            "copy_vout": self.vout, "r_switch": self.gate,
-        }
-        for name, grid in shapes.items():
+        for name, grid in GRIDS.items():
+            shape = (len(self.temps), len(getattr(self, grid)))
+            if name in RANGED:
+                shape = (2, *shape)
             values = np.asarray(getattr(self, name), dtype=float)
-            if values.shape != (len(self.temps), len(grid)) or not np.all(np.isfinite(values)):
+            if values.shape != shape or not np.all(np.isfinite(values)):
                 raise ModelError(f"block result {name} is missing or garbled")
         slope = np.asarray(self.slope, dtype=float)
         if slope.shape != (len(self.temps),) or not np.all((slope > 1) & (slope < 2)):
@@ -135,11 +157,15 @@ class Blocks:
         if not (0.5 < self.rho < 2 and math.isfinite(self.tc1)):
             raise ModelError(f"rho {self.rho} or tc1 {self.tc1} is not a sheet factor")
 
-    def at(self, name, temp, grid_value):
+    def at(self, name, temp, grid_value, high=False):
         """One block result at a temperature, linear between the temperatures simulated."""
         if not self.temps[0] <= temp <= self.temps[-1]:
             raise ModelError(f"{temp} C is outside the {self.temps[0]} to {self.temps[-1]} C simulated")
         values = np.asarray(getattr(self, name), dtype=float)
+        if name in RANGED:
+            values = values[int(bool(high))]
+        elif high:
+            raise ModelError(f"block result {name} has no high range")
         grid = np.asarray(getattr(self, GRIDS[name]), dtype=float)
 
         # currents are interpolated on a log scale, the others linearly
@@ -152,8 +178,10 @@ class Blocks:
         return _over_temperature(self.temps, np.asarray(self.slope, dtype=float), temp)
 
 
-GRIDS = {"v_r": "current", "gm_pmos": "current", "gm_bank": "current", "copy": "current",
-         "copy_vout": "vout", "r_switch": "gate"}
+GRIDS = {"v_r": "current", "gm_pmos": "current", "gate_vbp": "current", "unit": "current",
+         "off_leak": "current", "gate_vbn": "current", "gm_bank": "current", "sink": "current",
+         "sink_vout": "vout", "unit_vdd": "supply", "r_switch": "supply"}
+RANGED = {"gate_vbp", "unit", "gate_vbn", "gm_bank", "sink", "sink_vout", "unit_vdd"}
 
 
 def _over_temperature(temps, rows, temp):
@@ -174,9 +202,12 @@ class Die:
     dvt_m2: float = 0.0
     beta_m1: float = 0.0
     beta_m2: float = 0.0
-    # pmos: m2 branch (the diode side), m1 branch, the bank's copy
+    # pmos: m2 branch (the diode side), m1 branch, the bank's always-on copy unit
     dvt_pmos: tuple = (0.0, 0.0, 0.0)
     beta_pmos: tuple = (0.0, 0.0, 0.0)
+    # the four copy units of the high range
+    dvt_high: tuple = (0.0,) * HIGH_UNITS
+    beta_high: tuple = (0.0,) * HIGH_UNITS
     # bank: reference, output 1
     dvt_bank: tuple = (0.0, 0.0)
     beta_bank: tuple = (0.0, 0.0)
@@ -191,15 +222,21 @@ def d_inv(blocks, temp, current):
     return blocks.at("v_r", temp, current) - thermal_voltage(temp) * math.log(RATIO)
 
 
-def mirror_ratio(blocks, die, temp, current):
-    """a_p, the m1 branch over the m2 branch, from the pmos mirror's mismatch."""
+def gate_share(blocks, temp, current, high=False):
+    """I_gp / I, the share of m2's branch that the gates on vbp supply instead of the diode."""
+    return blocks.at("gate_vbp", temp, current, high) / current
+
+
+def mirror_ratio(blocks, die, temp, current, high=False):
+    """a_p, the m1 branch over the m2 branch: 1 - I_gp / I, with the pmos mirror's mismatch."""
     gm = blocks.at("gm_pmos", temp, current)
-    return A_P * (1 + die.beta_pmos[1]) / (1 + die.beta_pmos[0]) * np.exp(-gm * (die.dvt_pmos[1] - die.dvt_pmos[0]))
+    mismatch = (1 + die.beta_pmos[1]) / (1 + die.beta_pmos[0]) * np.exp(-gm * (die.dvt_pmos[1] - die.dvt_pmos[0]))
+    return A_P * (1 - gate_share(blocks, temp, current, high)) * mismatch
 
 
-def reference_voltage(blocks, die, temp, current):
+def reference_voltage(blocks, die, temp, current, high=False):
     """V_R(T) = UT ln(8 a_p) + d_inv + (dVT_1 - dVT_2) / n, with the current factors' share in the log."""
-    a_p = mirror_ratio(blocks, die, temp, current)
+    a_p = mirror_ratio(blocks, die, temp, current, high)
     beta = (1 + die.beta_m2) / (1 + die.beta_m1)
     threshold = (die.dvt_m1 - die.dvt_m2) / blocks.slope_at(temp)
     return thermal_voltage(temp) * np.log(RATIO * a_p * beta) + d_inv(blocks, temp, current) + threshold
@@ -228,23 +265,49 @@ def resistance(blocks, die, count, temp, vdd, design):
     return sheet * string_resistance(die, count, design) + switch_resistance(blocks, count, temp, vdd)
 
 
-def copy_ratio(blocks, die, temp, current, vout):
-    """A_copy with the bank's own copy error and the pmos and nmos copies' mismatch."""
-    bank = 1 + blocks.at("copy", temp, current) + blocks.at("copy_vout", temp, vout) \
-        - blocks.at("copy_vout", temp, blocks.vout_ref)
-    gm_pmos = blocks.at("gm_pmos", temp, current)
-    gm_bank = blocks.at("gm_bank", temp, current)
-    pmos = (1 + die.beta_pmos[2]) / (1 + die.beta_pmos[0]) * np.exp(-gm_pmos * (die.dvt_pmos[2] - die.dvt_pmos[0]))
-    nmos = (1 + die.beta_bank[1]) / (1 + die.beta_bank[0]) * np.exp(-gm_bank * (die.dvt_bank[1] - die.dvt_bank[0]))
-    return A_COPY * bank * pmos * nmos
+def range_ratio(high):
+    return RANGE_RATIO if high else 1
 
 
-def branch_current(blocks, die, count, temp, vdd, design, iterations=60, tolerance=1e-9):
+def unit_mismatch(blocks, die, temp, current, high=False):
+    """The copy units that are on against the diode side, from their mismatch alone."""
+    gm = blocks.at("gm_pmos", temp, current)
+    dvt = (die.dvt_pmos[2], *die.dvt_high) if high else (die.dvt_pmos[2],)
+    beta = (die.beta_pmos[2], *die.beta_high) if high else (die.beta_pmos[2],)
+    units = sum((1 + b) * np.exp(-gm * d) for d, b in zip(dvt, beta)) / len(dvt)
+    return units / ((1 + die.beta_pmos[0]) * np.exp(-gm * die.dvt_pmos[0]))
+
+
+def unit_error(blocks, temp, current, vdd, high=False):
+    """e_unit, the copy units' own error at the supply: their cascodes' headroom follows vdd - vcp."""
+    return blocks.at("unit", temp, current, high) + blocks.at("unit_vdd", temp, vdd, high) \
+        - blocks.at("unit_vdd", temp, blocks.supply_ref, high)
+
+
+def reference_current(blocks, die, temp, current, vdd, high=False):
+    """I_ref = A_range A_copy (1 + e_unit) (I - I_gp) + I_off - I_gn, the bank reference's current."""
+    diode = current * (1 - gate_share(blocks, temp, current, high))
+    copy = range_ratio(high) * A_COPY * (1 + unit_error(blocks, temp, current, vdd, high)) * diode
+    copy = copy * unit_mismatch(blocks, die, temp, current, high)
+    off = 0.0 if high else blocks.at("off_leak", temp, current)
+    return copy + off - blocks.at("gate_vbn", temp, current, high)
+
+
+def sink_ratio(blocks, die, temp, current, vout, high=False):
+    """1 + e_sink, output 1 over the reference at its output voltage, with the bank's mismatch."""
+    sink = 1 + blocks.at("sink", temp, current, high) + blocks.at("sink_vout", temp, vout, high) \
+        - blocks.at("sink_vout", temp, blocks.vout_ref, high)
+    gm = blocks.at("gm_bank", temp, current, high)
+    mismatch = (1 + die.beta_bank[1]) / (1 + die.beta_bank[0]) * np.exp(-gm * (die.dvt_bank[1] - die.dvt_bank[0]))
+    return sink * mismatch
+
+
+def branch_current(blocks, die, count, temp, vdd, design, high=False, iterations=60, tolerance=1e-9):
     """The m2 branch current, solving I = V_R(T, I) / R(c, T) by fixed-point iteration."""
     r = resistance(blocks, die, count, temp, vdd, design)
     current = np.full(r.shape, TARGET)
     for _ in range(iterations):
-        following = reference_voltage(blocks, die, temp, current) / r
+        following = reference_voltage(blocks, die, temp, current, high) / r
         if np.all(np.abs(following / current - 1) < tolerance):
             return following
         if not np.all(np.isfinite(following) & (following > 0)):
@@ -253,14 +316,19 @@ def branch_current(blocks, die, count, temp, vdd, design, iterations=60, toleran
     raise ModelError(f"branch current did not settle in {iterations} iterations")
 
 
-def output(blocks, die, count, temp, vdd, vout, design):
-    """Output 1, I = A_copy V_R / R, for one count or an array of counts."""
-    current = branch_current(blocks, die, count, temp, vdd, design)
-    return copy_ratio(blocks, die, temp, current, vout) * current
+def bank_output(blocks, die, current, temp, vdd, vout, high=False):
+    """Output 1 of the bank fed by m2's branch current."""
+    return sink_ratio(blocks, die, temp, current, vout, high) * reference_current(blocks, die, temp, current, vdd, high)
 
 
-def code_output(blocks, die, code, temp, vdd, vout, design):
-    return output(blocks, die, np.asarray(code) + 32, temp, vdd, vout, design)
+def output(blocks, die, count, temp, vdd, vout, design, high=False):
+    """Output 1 for one count or an array of counts, in the low range or the high."""
+    current = branch_current(blocks, die, count, temp, vdd, design, high)
+    return bank_output(blocks, die, current, temp, vdd, vout, high)
+
+
+def code_output(blocks, die, code, temp, vdd, vout, design, high=False):
+    return output(blocks, die, np.asarray(code) + 32, temp, vdd, vout, design, high)
 
 
 # process and mismatch of model dies
@@ -282,7 +350,8 @@ def interpolate(corners, mos, res):
         return b + position * (c - b) if position >= 0 else b + position * (b - a)
 
     typical = by_mos["tt"]
-    mos_fields = ("v_r", "slope", "gm_pmos", "gm_bank", "copy", "copy_vout", "r_switch")
+    mos_fields = ("v_r", "slope", "gm_pmos", "gate_vbp", "unit", "off_leak", "gate_vbn", "gm_bank", "sink",
+                  "sink_vout", "unit_vdd", "r_switch")
     changes = {name: between(name, by_mos["ss"], typical, by_mos["ff"], mos) for name in mos_fields}
     for name in ("rho", "tc1"):
         changes[name] = float(between(name, by_res["bcs"], by_res["typ"], by_res["wcs"], res))
@@ -319,9 +388,11 @@ def draw_dies(count, design, seed):
             beta_m2=draw(threshold_sigma(PAIR_UNIT, NMOS_BETA, RATIO)),
             dvt_pmos=tuple(draw(threshold_sigma(PMOS_FINGER, PMOS_DVT, PMOS_FINGERS), 3)),
             beta_pmos=tuple(draw(threshold_sigma(PMOS_FINGER, PMOS_BETA, PMOS_FINGERS), 3)),
-            dvt_bank=tuple(draw(threshold_sigma(BANK, NMOS_DVT), 2)),
-            beta_bank=tuple(draw(threshold_sigma(BANK, NMOS_BETA), 2)),
+            dvt_bank=tuple(draw(threshold_sigma(BANK_FINGER, NMOS_DVT, BANK_FINGERS), 2)),
+            beta_bank=tuple(draw(threshold_sigma(BANK_FINGER, NMOS_BETA, BANK_FINGERS), 2)),
             string=tuple(generator.normal(0, string_sigmas)),
+            dvt_high=tuple(draw(threshold_sigma(PMOS_FINGER, PMOS_DVT, PMOS_FINGERS), HIGH_UNITS)),
+            beta_high=tuple(draw(threshold_sigma(PMOS_FINGER, PMOS_BETA, PMOS_FINGERS), HIGH_UNITS)),
         )
         dies.append((float(mos), float(res), die))
     return dies
@@ -336,37 +407,59 @@ class DieResult:
     steps_pct: tuple
     spare: tuple
     drift_pct: tuple
+    high_output_pct: tuple = None
+    high_drift_pct: tuple = None
+
+
+def readings(blocks, die, code, conditions, design, high=False):
+    """Output 1 at one code under each (temp, vdd, vout) of conditions, in one solve a temperature."""
+    conditions = np.asarray(conditions, dtype=float)
+    values = np.empty(len(conditions))
+    for temp in np.unique(conditions[:, 0]):
+        chosen = conditions[:, 0] == temp
+        codes = np.full(np.count_nonzero(chosen), code)
+        values[chosen] = code_output(blocks, die, codes, float(temp), conditions[chosen, 1], conditions[chosen, 2],
+                                     design, high)
+    return values
 
 
 def judge_die(blocks, die, design):
-    """The production trim at 1.2 V and 27 C from the reset code, then every row the model can judge."""
+    """The production trim at 1.2 V and 27 C from the reset code, then every row the model can judge.
+
+    The high range is read at the code that the low range's trim keeps, as production does.
+    """
     temp, vdd = TRIM_CONDITION
     codes = COUNTS - 32
     at_trim = code_output(blocks, die, codes, temp, vdd, vdd / 2, design)
     result = trim(lambda code: at_trim[code - LOWEST_CODE], start=RESET_CODE)
 
-    outputs = [code_output(blocks, die, result.code, temp, supply, hold, design)[0]
-               for supply in SUPPLIES for hold in (0.3, supply - 0.3)]
-    output_pct = 100 * (np.array(outputs) / TARGET - 1)
+    # outputs held at both ends at 27 C, then the drift's conditions with the trim's own last
+    held = [(temp, supply, hold) for supply in SUPPLIES for hold in (0.3, supply - 0.3)]
+    drifting = [(temp_c, supply, supply / 2) for temp_c in TEMPERATURES for supply in SUPPLIES
+                if (temp_c, supply) != TRIM_CONDITION]
+    conditions = held + drifting + [(temp, vdd, vdd / 2)]
+    low, high = (readings(blocks, die, result.code, conditions, design, in_high) for in_high in (False, True))
+    output_pct = 100 * (low[:len(held)] / TARGET - 1)
+    high_output_pct = 100 * (high[:len(held)] / HIGH_TARGET - 1)
+    drift = drift_pct(low[len(held):-1], low[-1])
+    high_drift = drift_pct(high[len(held):-1], high[-1])
 
     steps, spares = [steps_pct(at_trim)], []
     for temp_c, supply in SPARE_CONDITIONS:
         currents = code_output(blocks, die, codes, temp_c, supply, supply / 2, design)
         steps.append(steps_pct(currents))
         spares.extend(spare_ends(currents, TARGET))
-
-    reference = code_output(blocks, die, result.code, temp, vdd, vdd / 2, design)[0]
-    readings = [code_output(blocks, die, result.code, temp_c, supply, supply / 2, design)[0]
-                for temp_c in TEMPERATURES for supply in SUPPLIES if (temp_c, supply) != TRIM_CONDITION]
-    drift = drift_pct(readings, reference)
     steps = np.concatenate(steps)
+
     return DieResult(result.code, (float(output_pct.min()), float(output_pct.max())),
                      (float(steps.min()), float(steps.max())), (min(spares), max(spares)),
-                     (float(drift.min()), float(drift.max())))
+                     (float(drift.min()), float(drift.max())),
+                     (float(high_output_pct.min()), float(high_output_pct.max())),
+                     (float(high_drift.min()), float(high_drift.max())))
 
 
 def causes(result):
-    """The rows that one die misses."""
+    """The rows that one die misses in the low range."""
     missed = []
     if max(abs(result.output_pct[0]), abs(result.output_pct[1])) > OUTPUT_PCT:
         missed.append("output")
@@ -379,13 +472,25 @@ def causes(result):
     return missed
 
 
-def yield_summary(missed_rows):
-    """Share of dies that miss no row, in %, and the number of dies that miss each row."""
+def causes_high(result):
+    """The high range's own limits that one die misses."""
+    if result.high_output_pct is None or result.high_drift_pct is None:
+        raise ModelError("the die was not read in the high range")
+    missed = []
+    if max(abs(result.high_output_pct[0]), abs(result.high_output_pct[1])) > HIGH_OUTPUT_PCT:
+        missed.append("output")
+    if result.high_drift_pct[0] < HIGH_DRIFT_PCT[0] or result.high_drift_pct[1] > HIGH_DRIFT_PCT[1]:
+        missed.append("drift")
+    return missed
+
+
+def yield_summary(missed_rows, rows=CAUSES):
+    """Share of dies that miss none of rows, in %, and the number of dies that miss each."""
     if not missed_rows:
         raise ModelError("no dies to count")
-    unknown = {row for rows in missed_rows for row in rows} - set(CAUSES)
+    unknown = {row for missed in missed_rows for row in missed} - set(rows)
     if unknown:
         raise ModelError(f"unknown rows {sorted(unknown)}")
-    passed = sum(1 for rows in missed_rows if not rows)
-    counts = {cause: sum(1 for rows in missed_rows if cause in rows) for cause in CAUSES}
+    passed = sum(1 for missed in missed_rows if not missed)
+    counts = {row: sum(1 for missed in missed_rows if row in missed) for row in rows}
     return 100 * passed / len(missed_rows), counts

@@ -169,6 +169,22 @@ def read_noise(folder):
     return frequency, density
 
 
+def read_range(folder):
+    path = folder / "range.tsv"
+    table = _columns(path, ["time", "iout1", "range_high"])
+    time, current, level = table["time"], table["iout1"], table["range_high"]
+    _rising(path, time)
+    if np.any(current <= 0):
+        raise InputError(f"{path} holds a current that is not positive")
+
+    # range_high low, high and low again: one change each way
+    high = level > 0.5
+    changes = np.flatnonzero(np.diff(high.astype(int)))
+    if high[0] or changes.size != 2:
+        raise InputError(f"{path} does not hold range_high rising once and falling once")
+    return time, current, (time[changes[0] + 1], time[changes[1] + 1])
+
+
 def read_run(run_folder):
     run_folder = Path(run_folder)
     if not (run_folder / "spec").is_dir():
@@ -179,6 +195,7 @@ def read_run(run_folder):
         ("startup", "startup", read_startup),
         ("output", "noise", read_output),
         ("noise", "noise", read_noise),
+        ("range", "range", read_range),
     )
     data = {}
     for record, bench, reader in records:
@@ -272,12 +289,26 @@ def draw_noise(axes, data):
     axes.set_ylabel("output 1 noise (fA/√Hz)")
 
 
+def draw_range(axes, data):
+    rise, fall = data["tt"][2]
+    axes.axvspan(rise * 1e6, fall * 1e6, facecolor="#ebebeb", zorder=0, label="range_high = 1")
+    for corner in CORNERS:
+        time, current, _ = data[corner]
+        axes.plot(time * 1e6, current * 1e9, color=COLORS[corner], label=corner)
+    axes.set_xlim(min(time[0] for time, _, _ in data.values()) * 1e6, max(time[-1] for time, _, _ in data.values()) * 1e6)
+    axes.set_ylim(bottom=0)
+    axes.legend(loc="upper right")
+    axes.set_xlabel("time from range_high rising (µs)")
+    axes.set_ylabel("trimmed output 1 (nA)")
+
+
 PLOTS = {
     "drift.png": ("drift", draw_drift),
     "codes.png": ("codes", draw_codes),
     "startup.png": ("startup", draw_startup),
     "output_voltage.png": ("output", draw_output),
     "noise.png": ("noise", draw_noise),
+    "range_change.png": ("range", draw_range),
 }
 
 

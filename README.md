@@ -120,8 +120,6 @@ same CI run it ended in SIGNOFF PASS.
 | core_trim_step | 0.5 to 2 % | 1.59 to 1.72 % over the corners and crossings |
 | drawn_headroom (own row) | at least 0 mV | 22.0 mV (ff with wcs passives) |
 | drawn_vds_match (own row) | at most 15 mV | 13.2 mV (ff with wcs passives) |
-| core_junctions (own row) | 0 transistors without junction areas | 0 |
-| core_unit_lengths (own row) | 0 units off their length | 0 of 63 |
 | area | | 29,461 um2 |
 
 Every planted fault was caught in that run: trim_line_swapped by trim_step (2.85% at
