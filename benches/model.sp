@@ -57,13 +57,13 @@ xn7 vcp vbn 0 0 sg13_lv_nmos w=2u l=10u
 xp7 vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=40u
 
 * bank copy units: two 2/40 fingers behind a 2/0.5 source switch, a 2/0.3 cascode at vcp and
-* 0.3/1 pull-downs on the finger drains and sources; unit 0 always on, units 1 to 4 in the high range
+* 0.3/1 pull-downs on the finger drains and 0.3/4 on the sources; unit 0 always on, units 1 to 4 in the high range
 xs0 s0 0 vdd vdd sg13_lv_pmos w=2u l=0.5u
 xf0a f0 vbp s0 vdd sg13_lv_pmos w=2u l=40u
 xf0b f0 vbp s0 vdd sg13_lv_pmos w=2u l=40u
 xc0 c0 vcp f0 vdd sg13_lv_pmos w=2u l=0.3u
 xd0 f0 vdd 0 vdd sg13_lv_pmos w=0.3u l=1u
-xu0 s0 vdd 0 vdd sg13_lv_pmos w=0.3u l=1u
+xu0 s0 vdd 0 vdd sg13_lv_pmos w=0.3u l=4u
 vcopy0 c0 vbk 0
 
 xs1 s1 range_off vdd vdd sg13_lv_pmos w=2u l=0.5u
@@ -71,28 +71,28 @@ xf1a f1 vbp s1 vdd sg13_lv_pmos w=2u l=40u
 xf1b f1 vbp s1 vdd sg13_lv_pmos w=2u l=40u
 xc1 ch vcp f1 vdd sg13_lv_pmos w=2u l=0.3u
 xd1 f1 range_on 0 vdd sg13_lv_pmos w=0.3u l=1u
-xu1 s1 range_on 0 vdd sg13_lv_pmos w=0.3u l=1u
+xu1 s1 range_on 0 vdd sg13_lv_pmos w=0.3u l=4u
 
 xs2 s2 range_off vdd vdd sg13_lv_pmos w=2u l=0.5u
 xf2a f2 vbp s2 vdd sg13_lv_pmos w=2u l=40u
 xf2b f2 vbp s2 vdd sg13_lv_pmos w=2u l=40u
 xc2 ch vcp f2 vdd sg13_lv_pmos w=2u l=0.3u
 xd2 f2 range_on 0 vdd sg13_lv_pmos w=0.3u l=1u
-xu2 s2 range_on 0 vdd sg13_lv_pmos w=0.3u l=1u
+xu2 s2 range_on 0 vdd sg13_lv_pmos w=0.3u l=4u
 
 xs3 s3 range_off vdd vdd sg13_lv_pmos w=2u l=0.5u
 xf3a f3 vbp s3 vdd sg13_lv_pmos w=2u l=40u
 xf3b f3 vbp s3 vdd sg13_lv_pmos w=2u l=40u
 xc3 ch vcp f3 vdd sg13_lv_pmos w=2u l=0.3u
 xd3 f3 range_on 0 vdd sg13_lv_pmos w=0.3u l=1u
-xu3 s3 range_on 0 vdd sg13_lv_pmos w=0.3u l=1u
+xu3 s3 range_on 0 vdd sg13_lv_pmos w=0.3u l=4u
 
 xs4 s4 range_off vdd vdd sg13_lv_pmos w=2u l=0.5u
 xf4a f4 vbp s4 vdd sg13_lv_pmos w=2u l=40u
 xf4b f4 vbp s4 vdd sg13_lv_pmos w=2u l=40u
 xc4 ch vcp f4 vdd sg13_lv_pmos w=2u l=0.3u
 xd4 f4 range_on 0 vdd sg13_lv_pmos w=0.3u l=1u
-xu4 s4 range_on 0 vdd sg13_lv_pmos w=0.3u l=1u
+xu4 s4 range_on 0 vdd sg13_lv_pmos w=0.3u l=4u
 vcopies ch vbk 0
 
 * gate-current ballast, four 2/40 fingers on vbp with source and drain at vdd in the low range

@@ -7,10 +7,11 @@
 * (60 uV at 20 nA), so the switch's drop is common to all five
 * an off unit's source switch leaks up to 0.3 nA at ff, 70 C, so a 0.3/1 pmos pull-down holds its
 * finger drain low and that leakage goes to vss instead of vbn
-* a second 0.3/1 pull-down holds an off unit's finger sources near a pmos threshold above vss, so
-* the fingers sit well off and no node of the unit is held by off devices alone: with the sources
+* a second pull-down holds an off unit's finger sources near a pmos threshold above vss, so the
+* fingers sit well off and no node of the unit is held by off devices alone: with the sources
 * left floating, gmin stepping missed the first point of some mismatch samples and a codes sweep
-* took up to four times as long
+* took up to four times as long; it is 0.3/4, because at 0.3/1 a transient at slow_cold stopped
+* with a timestep too small when the trim code stepped
 * the cascode is 2 um wide so that an off unit's drain junction on vbn stays small: four off
 * 8/2 cascodes leaked 120 pA into vbn at ff, 70 C (0.4% of the output), four 2 um ones 30 pA
 * it is 0.3 um long so that its vsg is close to the core's 8/2 and the fingers keep the vsd of
@@ -20,35 +21,35 @@ xmf0a drain0 vbp source0 vdd sg13_lv_pmos w=2u l=40u
 xmf0b drain0 vbp source0 vdd sg13_lv_pmos w=2u l=40u
 xmc0 vbn vcp drain0 vdd sg13_lv_pmos w=2u l=0.3u
 xmd0 drain0 vdd vss vdd sg13_lv_pmos w=0.3u l=1u
-xmu0 source0 vdd vss vdd sg13_lv_pmos w=0.3u l=1u
+xmu0 source0 vdd vss vdd sg13_lv_pmos w=0.3u l=4u
 
 xms1 source1 range_off vdd vdd sg13_lv_pmos w=2u l=0.5u
 xmf1a drain1 vbp source1 vdd sg13_lv_pmos w=2u l=40u
 xmf1b drain1 vbp source1 vdd sg13_lv_pmos w=2u l=40u
 xmc1 vbn vcp drain1 vdd sg13_lv_pmos w=2u l=0.3u
 xmd1 drain1 range_on vss vdd sg13_lv_pmos w=0.3u l=1u
-xmu1 source1 range_on vss vdd sg13_lv_pmos w=0.3u l=1u
+xmu1 source1 range_on vss vdd sg13_lv_pmos w=0.3u l=4u
 
 xms2 source2 range_off vdd vdd sg13_lv_pmos w=2u l=0.5u
 xmf2a drain2 vbp source2 vdd sg13_lv_pmos w=2u l=40u
 xmf2b drain2 vbp source2 vdd sg13_lv_pmos w=2u l=40u
 xmc2 vbn vcp drain2 vdd sg13_lv_pmos w=2u l=0.3u
 xmd2 drain2 range_on vss vdd sg13_lv_pmos w=0.3u l=1u
-xmu2 source2 range_on vss vdd sg13_lv_pmos w=0.3u l=1u
+xmu2 source2 range_on vss vdd sg13_lv_pmos w=0.3u l=4u
 
 xms3 source3 range_off vdd vdd sg13_lv_pmos w=2u l=0.5u
 xmf3a drain3 vbp source3 vdd sg13_lv_pmos w=2u l=40u
 xmf3b drain3 vbp source3 vdd sg13_lv_pmos w=2u l=40u
 xmc3 vbn vcp drain3 vdd sg13_lv_pmos w=2u l=0.3u
 xmd3 drain3 range_on vss vdd sg13_lv_pmos w=0.3u l=1u
-xmu3 source3 range_on vss vdd sg13_lv_pmos w=0.3u l=1u
+xmu3 source3 range_on vss vdd sg13_lv_pmos w=0.3u l=4u
 
 xms4 source4 range_off vdd vdd sg13_lv_pmos w=2u l=0.5u
 xmf4a drain4 vbp source4 vdd sg13_lv_pmos w=2u l=40u
 xmf4b drain4 vbp source4 vdd sg13_lv_pmos w=2u l=40u
 xmc4 vbn vcp drain4 vdd sg13_lv_pmos w=2u l=0.3u
 xmd4 drain4 range_on vss vdd sg13_lv_pmos w=0.3u l=1u
-xmu4 source4 range_on vss vdd sg13_lv_pmos w=0.3u l=1u
+xmu4 source4 range_on vss vdd sg13_lv_pmos w=0.3u l=4u
 
 * gate-current ballast on vbp, low range only
 * the four high-range units' eight fingers draw gate current from vbp only when on, and the core

@@ -9,7 +9,8 @@ rhigh resistors in the source of M2. Sixty-three graded units of that string are
 one by one by switches driven from a thermometer decoder, so every count raises the
 current by the same 1.7%. A start-up circuit brings the core to its running state from
 any supply ramp and draws no current once the core runs. A cascoded NMOS mirror bank
-copies the core current to the four outputs.
+copies the core current to the four outputs, 20 nA each in the low range and 100 nA each in
+the high range, which the pin range_high selects.
 
 Pins
 ====
@@ -31,9 +32,14 @@ Pins
      - input
      - trim code, two's complement from -32 to +31, trim5 the sign bit, CMOS levels
        of vdd
+   * - range_high
+     - input
+     - output range, static, CMOS levels of vdd: 0 (reset) sets 20 nA at each output,
+       1 sets 100 nA
    * - iout1 to iout4
      - output
-     - 20 nA sinks, held by their loads between 0.3 V and vdd - 0.3 V
+     - 20 nA sinks (100 nA with range_high = 1), held by their loads between 0.3 V and
+       vdd - 0.3 V
 
 The decoder takes the count as the code plus 32, so the reset code 0 (all bus lines low)
 is count 32, the middle of the range. Stepping the code by one in signed order moves the
@@ -77,7 +83,7 @@ Operating conditions
      - 0 to 70 C
    * - Output voltage of each sink
      - 0.3 V to vdd - 0.3 V
-   * - Trim bus
+   * - Trim bus and range_high
      - static during operation, driven from a register in the vdd domain
 
 Production trim
@@ -303,22 +309,29 @@ process corner:
 
 .. code-block:: text
 
-   I(c, T, VDD) = A_copy V_R(T) / R(c, T)
-   V_R(T)       = (k T / q) ln(8 a_p) + d_inv + (dVT_1 - dVT_2) / n
-   R(c, T)      = R_base rho (1 + tc1 (T - 27)) (1 + s)^(63 - c) + R_sw(c)
+   I_out(c, T, VDD) = (1 + e_sink) [A_range A_copy (1 + e_unit) (I - I_gp) + I_off - I_gn]
+   I                = V_R(T, I) / R(c, T)
+   V_R(T)           = (k T / q) ln(8 a_p) + d_inv + (dVT_1 - dVT_2) / n,  a_p = 1 - I_gp / I
+   R(c, T)          = R_base rho (1 + tc1 (T - 27)) (1 + s)^(63 - c) + R_sw(c)
 
-The ratios 8, a_p = 1, A_copy = 1 and s = 1.7% and the base of 1.78 Mohm are constants,
-the last two read from circuits/trim_array.spice. The branch current is solved as a fixed
-point, because V_R rises slowly with current through d_inv. Threshold mismatch of M1 and
-M2 enters through the slope factor n, because M2's source takes up the difference. A_copy
-carries the bank's own copy error and the mismatch of the PMOS copy and of the bank's
-reference against output 1. The supply enters only through the switches' gate drive and
-the bank's output voltage.
+I is M2's branch, the string's current. The ratios 8, A_copy = 1, A_range = 1 (low range)
+or 5 (high range), s = 1.7% and the base of 1.78 Mohm are constants, the last two read from
+circuits/trim_array.spice. The branch current is solved as a fixed point, because V_R rises
+slowly with current through d_inv. I_gp is the gate current that the 2/40 fingers on vbp
+draw: the PMOS diode supplies it, so M1's branch and every copy of vbp carry I - I_gp, and
+the pair sees a mirror ratio a_p below 1. e_unit is the copy units' own error against M1's
+branch, I_off the off units' leakage into the bank's vbn (low range only), I_gn the gate
+current that the reference and the four sinks draw from vbn, and e_sink output 1 against
+the reference at its output voltage. Threshold mismatch of M1 and M2 enters through the
+slope factor n, because M2's source takes up the difference; the mismatch of the PMOS
+mirror, of each copy unit that is on and of the bank's reference against output 1 enters
+through each device's gm / I.
 
 Device behaviour comes only from block simulations that the model bench
 (benches/model.py) makes in its own deck (benches/model.sp) through the corner's model
 header, never from the macro's operating point, which would make the agreement Ohm's law at
-M2's source.
+M2's source. The deck writes every device at the size that the design intends, not read
+from the circuits, so a slip in a circuit moves the transistors and not the model.
 
 .. list-table::
    :header-rows: 1
@@ -327,16 +340,26 @@ M2's source.
      - Block simulated
    * - d_inv, n
      - M1 and M2 alone (one and eight 8/20 units) at 0.25 V of VDS, held by servos at
-       0.25 to 100 nA, at 0, 27 and 70 C
+       0.5 to 100 nA, at 0, 27 and 70 C
    * - rho, tc1
      - the string unit that count 32 bypasses, at 0, 27 and 70 C
    * - R_sw
-     - one 1.5/0.13 switch, gate at 1.0 to 1.4 V
-   * - copy error
-     - the bank's reference, cascode bias and four sinks fed by ideal copies, output at
-       0.3 to 1.0 V
+     - one 1.5/0.13 switch, gate at vdd from 1.1 to 1.3 V
+   * - I_gp
+     - the core's PMOS mirror with every finger on vbp (the five copy units, the ballast
+       and the bias copies), M2's branch less M1's, in each range
+   * - e_unit
+     - the copy units that are on against M1's branch, against the bias current and
+       against vdd from 1.1 to 1.3 V, in each range
+   * - I_off
+     - the four off units' current into the bank's vbn, low range
+   * - I_gn
+     - the five copy units' current less the reference's, in each range
+   * - e_sink
+     - output 1 against the reference, with sinks at 0.3, 0.6, 0.8 and 1.0 V, in each
+       range
    * - gm / I
-     - a 4/40 PMOS mirror device and the bank's reference, for the mismatch
+     - a PMOS mirror device and the bank's reference, for the mismatch
 
 The figures of the model and of the transistors at each corner, from the model bench in
 the .ci/run of a clean clone of commit a2f2b7b, extracted core. The transistors' spare

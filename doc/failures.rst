@@ -460,10 +460,14 @@ mismatch, sample 1 converged but its sweep took 4.3 minutes against 1.1 for the 
 A 1 Gohm resistor on either node made the same sample converge in a normal time, so the
 unit's floating nodes were the cause.
 
-Fix: a second 0.3/1 PMOS pull-down, on range_on like the first, holds an off unit's finger
+Fix: a second PMOS pull-down, on range_on like the first, holds an off unit's finger
 sources about a threshold above vss, and the always-on unit has the same device held off.
-Sample 1's sweep then took 67 s with 7,538 iterations, like the nominal, and the first 8
-samples at slow_cold all converged with 3 to 5 codes to spare (codes bench). The fingers'
+With a 0.3/1 pull-down sample 1's sweep took 67 s with 7,538 iterations, like the nominal,
+and the first 8 samples at slow_cold all converged with 3 to 5 codes to spare (codes bench),
+but in the .ci/run of a clean clone of commit 0b7fb48 the function and range benches'
+transients at slow_cold stopped with a timestep too small when the trim code stepped. The
+pull-down became 0.3/4: the function bench's deck then ran through, and sample 1's sweep
+took 71 s with 8,362 iterations. The fingers'
 gate load on vbp still differs by 2 pA at tt and 3 pA at fast_hot between the ranges (model
 bench). Starting each sample from the node voltages of the deck without mismatch was tried
 and dropped: with 577 node sets the same sweep took 120 s against 54 s from the three of

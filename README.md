@@ -7,15 +7,18 @@ I = V_R / R with V_R close to UT ln 8, across an rhigh string of 63 graded units
 is a fixed share of the resistance left above it, so every count of the trim raises the
 current by the same 1.7% at every corner and temperature. The 6-bit trim code is decoded
 into 63 thermometer lines, so every step is monotonic whatever the units' mismatch.
-A cascoded NMOS mirror bank copies the core current to the four outputs.
+A cascoded NMOS mirror bank copies the core current to the four outputs, 20 nA each, or
+100 nA each with the pin range_high set.
 
 ```
- trim[5:0] --> trim_decoder --t1..t63--+
-                                       v
+ trim[5:0] ---> trim_decoder --t1..t63--+
+ range_high -----^   |                  |
+                     +-- range_on, range_off ---------------------------------------+
+                                        v                                           v
            startup --kick--> core (M1, M2 = 8 x M1, PMOS mirror) --vbp, vcp--> mirror_bank --> iout1..iout4
-              ^   |             |                                              (reference diode, cascode
-              |   +-- x --------+  trim_array: 63 graded units + base,          bias, four cascoded sinks)
-              +----- vbp -------+  bypass switches, in M2's source
+              ^   |             |                                              (1 or 5 copy units, reference
+              |   +-- x --------+  trim_array: 63 graded units + base,          diode, cascode bias, four
+              +----- vbp -------+  bypass switches, in M2's source              cascoded sinks)
 ```
 
 The core's M1 and M2 are 8/20 units in weak inversion, drawn as one 3 x 3 common-centroid
@@ -37,14 +40,31 @@ in 2 um fingers, in the core and in the bank alike.
 | vdd | supply | 1.1 to 1.3 V |
 | vss | ground | substrate and every resistor body |
 | trim0 to trim5 | input | trim code, two's complement from -32 to +31, trim5 the sign bit; count = code + 32, so the reset code 0 is count 32 |
-| iout1 to iout4 | output | 20 nA sinks, held by their loads between 0.3 V and vdd - 0.3 V |
+| range_high | input | output range, static, CMOS levels of vdd: 0 (reset) sets 20 nA at each output, 1 sets 100 nA |
+| iout1 to iout4 | output | 20 nA sinks (100 nA with range_high = 1), held by their loads between 0.3 V and vdd - 0.3 V |
 
 Stepping the code by one in signed order moves the count by one, so every step seen at
 the pins rises by about 1.7%. The top subcircuit is
-`.subckt volbias vdd vss trim0 trim1 trim2 trim3 trim4 trim5 iout1 iout2 iout3 iout4`
+`.subckt volbias vdd vss trim0 trim1 trim2 trim3 trim4 trim5 range_high iout1 iout2 iout3 iout4`
 in circuits/volbias.spice. The production trim reads output 1 at 1.2 V and 27 C, steps
 one code at a time from the reset code toward 20 nA until the error changes sign, and
-keeps the better of the last two codes (volbias/trim.py). At tt it keeps code +3.
+keeps the better of the last two codes (volbias/trim.py). At tt it keeps code +4.
+
+## Output range
+
+range_high selects the output range as a mode: 0 (the reset level) sets every output to
+20 nA, 1 to 100 nA. The core runs at the same current in both ranges. The bank's reference
+copies the core's PMOS mirror through one copy unit in the low range and five in the high
+range, each unit the core's own two 2/40 fingers behind an identical source switch, so the
+ratio 5 is set by design and the one production trim at 20 nA serves both ranges: the high
+range is read at the code that the low range's trim keeps. The four high-range units are
+switched off at their sources, so their fingers leave inversion while their gates stay on
+vbp, and nothing is switched on the cascode bias vcp. In the low range a ballast of four
+2/40 fingers held in inversion at zero VDS takes their place on vbp, so the core's mirror
+carries the same gate current in both ranges. The sinks' cascode bias follows the range
+(four diode fingers in the low range, one in the high), so the sinks keep their saturation
+voltage at 100 nA with an output at 0.3 V. The decoder buffers range_high into the
+complementary lines range_on and range_off; after reset range_on is low.
 
 ## Layout
 
