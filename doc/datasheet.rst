@@ -92,151 +92,291 @@ Production trim
 Output 1 is read at 1.2 V and 27 C with its voltage held at vdd / 2. The trim starts from
 the reset code, steps one code at a time toward 20 nA until the error changes sign, and
 keeps the better of the last two codes (volbias/trim.py). The same procedure serves the
-transistor benches and the model dies. At tt it keeps code +3.
+transistor benches and the model dies. At tt it keeps code +4.
+
+Output range
+============
+
+range_high selects the output range as a mode of the macro: 0 (the reset level) sets every
+output to 20 nA, 1 sets every output to 100 nA. The core runs at the same current in both
+ranges. The bank's reference copies the core's PMOS mirror through one copy unit in the low
+range and through five in the high range. Each unit repeats the core's own two 2/40 fingers
+under a 2/0.3 cascode at vcp, behind an identical 2/0.5 source switch, so the ratio 5 is set
+by design and the one production trim at 20 nA serves both ranges: the high range is read
+at the code that the low range's trim keeps, with no second walk.
+
+The four high-range units are switched off at their sources, so their fingers leave
+inversion while their gates stay on vbp, and nothing is switched on vcp. Two 0.3 um wide
+PMOS pull-downs hold an off unit's finger drains and sources low, so its leakage goes to vss
+and not to the bank's vbn. In the low range a ballast of four 2/40 fingers, held in
+inversion at zero VDS, takes the high-range fingers' place on vbp, so the core's mirror
+carries the same gate current in both ranges. The sinks' cascode bias follows the range
+(four 0.3/100 diode fingers in the low range, one in the high), so the sinks keep their
+saturation voltage at 100 nA with an output at 0.3 V. The decoder buffers range_high into
+the complementary lines range_on and range_off; after reset range_on is low and range_off
+high.
+
+The range bench (benches/range.py) runs the macro at each corner's supply and temperature
+with a 10 us supply ramp, toggles range_high while it runs, and prints the time that output
+1 takes to settle within 5% of its final value after each change: at the reset code, at the
+code that the production trim keeps, and for that part read at 0 C. Going down from 100 nA,
+the bank's vbn (about 40 pF of thin oxide) discharges through the reference's own 20 nA,
+which sets the longer of the two directions. Figures from the range bench in the .ci/run of a clean clone of commit cc8816d with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling within 5% (us)
+     - tt (code +4)
+     - slow_cold (code +16)
+     - fast_hot (code -11)
+   * - reset code, 0 to 1
+     - 90
+     - 100
+     - 79
+   * - reset code, 1 to 0
+     - 192
+     - 212
+     - 170
+   * - trimmed code, 0 to 1
+     - 87
+     - 88
+     - 86
+   * - trimmed code, 1 to 0
+     - 186
+     - 187
+     - 186
+   * - trimmed at 27 C, read at 0 C, 0 to 1
+     - 88
+     - 88
+     - 87
+   * - trimmed at 27 C, read at 0 C, 1 to 0
+     - 186
+     - 187
+     - 184
+
+The same bench steps the trim code while the macro runs and prints the time that output 1
+takes to settle within 1% of its final value: the wait that a tester needs between a step of
+the production trim and its reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling within 1% (us)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - one code up from the kept code
+     - 68
+     - 69
+     - 66
+   * - code +31 to -32
+     - 452
+     - 525
+     - 401
+   * - code -32 to +31
+     - 301
+     - 350
+     - 260
+
+.. figure:: img/range_change.png
+
+   Trimmed output 1 at each corner as range_high rises and falls while the macro runs
+   (range bench, .ci/run of commit cc8816d).
+
+The off units' leakage and the gate loads on vbp, from the model bench's block simulation
+in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - slow_cold
+     - fast_hot
+   * - off units into vbn, low range (nA, % of output 1)
+     - 0.0020, 0.010%
+     - 0.0003, 0.003%
+     - 0.0232, 0.077%
+   * - the same at the corner's process and 27 C
+     - 0.0020, 0.010%
+     - 0.0006, 0.004%
+     - 0.0076, 0.031%
+   * - gate current on vbp, low / high range (nA)
+     - 0.2349 / 0.2366
+     - 0.0906 / 0.0925
+     - 0.7442 / 0.7457
+   * - gate current from the bank's vbn, low / high range (nA)
+     - 0.197 / 0.978
+     - 0.033 / 0.149
+     - 1.474 / 8.725
 
 Performance
 ===========
 
 Every figure below is from a simulation of the whole macro at the three corners of the
 specification, tt (1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, wcs passives) and fast_hot
-(ff, 1.3 V, 70 C, bcs passives), with 30 fixed seeds where a row has samples. The column
-"extracted core" comes from the ``signoff run`` of the .ci/run of a clean clone of commit
-a2f2b7b with an empty HOME, in which the core is extracted from its layout (capacitance
-only) and the start-up, the bank and the routed decoder are simulated from their netlists.
-That run ended in SIGNOFF PASS for both configurations. The column "schematic" comes from
-``signoff sim signoff/volbias.toml`` of every bench with ``--schematic`` at the same
-commit. Ranges run from the least to the greatest value over corners and seeds. The model
-rows come from the model (volbias/model.py) against the transistors, and the decoder rows
-from the stock OpenROAD flow and Icarus.
+(ff, 1.3 V, 70 C, bcs passives), with 30 fixed seeds where a row has samples. It comes
+from the ``signoff run`` of the .ci/run of a clean clone of commit cc8816d with an empty HOME, in which the core is extracted from its layout
+(capacitance only) and the start-up, the bank and the routed decoder are simulated from
+their netlists, with the four high-range copy units present and off in the low range.
+That run ended in SIGNOFF PASS for both configurations, with the three undrawn blocks on the pending list. The earlier comparison of the extracted core with its
+schematic (commit a2f2b7b) was not made again. Ranges run from the least to the greatest
+value over corners and seeds. The model rows come from the model (volbias/model.py)
+against the transistors, and the decoder rows from the stock OpenROAD flow and Icarus.
+
+Low range (range_high = 0), the specification's rows:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Extracted core
-     - Schematic
+     - Result
      - Worst at
    * - function_typical
      - -3 to 3%
-     - +0.22%
-     - +0.21%
+     - +0.52%
      - tt
    * - function
      - -3 to 3%
-     - +0.22 to +0.30%
-     - +0.21 to +0.33%
-     - fast_hot
+     - -0.36 to +0.52%
+     - tt
    * - trimmed_output
      - -3 to 3%
-     - -0.07 to +0.99%
-     - -0.08 to +0.99%
-     - fast_hot, 27 C
+     - -0.86 to +0.80%
+     - slow_cold, 27 C
    * - trimmed_output_mismatch
      - -3 to 3%
-     - -1.10 to +1.09%
-     - -1.13 to +1.02%
-     - tt seed 6, 27 C
+     - -1.12 to +1.29%
+     - fast_hot seed 8, 27 C
    * - drift
      - -25 to 35%
-     - -14.4 to +26.7%
-     - -14.4 to +26.7%
+     - -14.9 to +27.1%
      - slow_cold
    * - trim_step
      - 0.5 to 2%
-     - 1.68 to 1.72%
-     - 1.68 to 1.72%
+     - 1.68 to 1.73%
      - tt
    * - trim_step_mismatch
      - 0.5 to 2%
-     - 1.61 to 1.90%
-     - 1.59 to 1.88%
-     - tt seed 15
+     - 1.58 to 1.86%
+     - tt seed 7
    * - untrimmed
      - at least 2 codes
-     - 6
-     - 6
+     - 5
      - slow_cold
    * - untrimmed_mismatch
      - at least 2 codes
-     - 4
-     - 4
-     - slow_cold seed 11
+     - 3
+     - slow_cold seed 3
    * - mismatch_out2 to mismatch_out4
      - sigma at most 1%
-     - 0.44, 0.42, 0.51%
-     - 0.33, 0.44, 0.35%
+     - 0.48, 0.48, 0.39%
      - tt, 30 seeds
    * - startup
      - at most 1000 us
-     - 325 us
-     - 346 us
+     - 195 to 301 us
      - slow_cold
    * - startup_quiet
      - at most 0.2 nA
-     - 0.0077 nA
      - 0.0077 nA
      - fast_hot
    * - core_loop_stability
      - at most 1 dB
      - 0 dB
-     - 0 dB
      - every corner
    * - supply_current
      - at most 150 nA
-     - 101.2 nA
-     - 101.2 nA
-     - tt, code +3
+     - 102.6 nA
+     - tt, code +4
    * - model_agreement (model)
      - -3 to 3%
-     - +0.84 to +1.90%
-     - +0.85 to +1.89%
-     - fast_hot
+     - +0.01 to +0.38%
+     - slow_cold
    * - yield (model, stretch)
      - at least 99%
-     - 100%
      - 100%
      - 1000 model dies
    * - noise (stretch)
      - at most 1%
-     - 0.083%
-     - 0.083%
+     - 0.054 to 0.082%
      - slow_cold
    * - decoder_bench, decoder_reset
      - 0
      - 0 failures, 0 unknown outputs
-     - the same
      - RTL and routed netlist
    * - decoder_setup (flow)
      - at least 0 ns
-     - 46.66 ns
-     - the same
+     - 46.42 ns
      - slow Liberty
    * - decoder_hold (flow)
      - at least 0 ns
-     - 52.11 ns
-     - the same
+     - 52.03 ns
      - fast Liberty
    * - decoder_routed (flow)
      - no violation
      - 0
-     - the same
      - detailed router
    * - core_headroom (own row)
      - at least 0 mV over 4 UT + 50 mV
-     - 62.6 mV
-     - 62.6 mV
+     - 61.2 mV
      - fast_hot
    * - core_vds_match (own row)
      - at most 15 mV
-     - 9.6 mV
-     - 9.6 mV
+     - 9.7 mV
      - fast_hot
    * - core_cascode_bias (own row)
      - at most 15 mV over 1.1 to 1.3 V
-     - 0.28 mV
-     - 0.32 mV
+     - 0.40 mV
      - fast_hot
+
+High range (range_high = 1), the project's own rows, trimmed in the low range as
+production does:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Worst at
+   * - high_range_output
+     - within 3% of 100 nA
+     - -1.71 to +1.26%
+     - tt seed 14, 27 C
+   * - high_range_compliance
+     - at most 1%
+     - 0.17 to 0.31%
+     - fast_hot, 27 C
+   * - high_range_mismatch (out2 to out4)
+     - sigma below 1%
+     - 0.33, 0.33, 0.27%
+     - tt, 30 seeds
+   * - high_range_drift
+     - -25 to 35%
+     - -14.9 to +26.8%
+     - slow_cold
+   * - range_switch
+     - at most 500 us
+     - 79 to 212 us
+     - slow_cold, reset code, 1 to 0
+   * - high_range_startup
+     - at most 1000 us
+     - 88 to 235 us
+     - slow_cold
+   * - high_range_supply
+     - at most 200 nA
+     - 183.9 nA
+     - tt, code +4
+   * - model_agreement_high (model)
+     - within 3%
+     - +0.01 to +0.39%
+     - slow_cold
+   * - yield of the high range (model)
+     - 
+     - 100%
+     - 1000 model dies
 
 The noise is an estimate from .noise on the operating point at the reset code. ngspice has
 no periodic noise analysis, and the macro holds no clocked circuit.
@@ -272,7 +412,8 @@ Curves
 ======
 
 The plots are drawn by ``make plots`` (volbias/plots.py) from the run folders of the
-.ci/run of a clean clone of commit a2f2b7b, extracted core.
+.ci/run of a clean clone of commit cc8816d, extracted core, low range unless a caption says
+otherwise. The curve of a range change is in the section on the output range.
 
 .. figure:: img/drift.png
 
@@ -282,7 +423,7 @@ The plots are drawn by ``make plots`` (volbias/plots.py) from the run folders of
 .. figure:: img/codes.png
 
    Output 1 against the trim pin code at each corner's own supply and temperature
-   (codes bench). Every step is 1.68 to 1.72%.
+   (codes bench). Every step is 1.68 to 1.73%.
 
 .. figure:: img/startup.png
 
@@ -291,7 +432,7 @@ The plots are drawn by ``make plots`` (volbias/plots.py) from the run folders of
 .. figure:: img/output_voltage.png
 
    Output 1 at the reset code against its own voltage from 0.3 V to vdd - 0.3 V. It
-   changes by at most 0.16% over that range (noise bench).
+   changes by at most 0.44% over that range, at fast_hot (noise bench).
 
 .. figure:: img/noise.png
 
@@ -362,8 +503,9 @@ from the circuits, so a slip in a circuit moves the transistors and not the mode
      - a PMOS mirror device and the bank's reference, for the mismatch
 
 The figures of the model and of the transistors at each corner, from the model bench in
-the .ci/run of a clean clone of commit a2f2b7b, extracted core. The transistors' spare
-codes and steps are those of the codes bench in the same run.
+the .ci/run of a clean clone of commit cc8816d, extracted core. The transistors' spare
+codes and steps are those of the codes bench in the same run. The terms are read at the
+untrimmed branch current of each corner.
 
 .. list-table::
    :header-rows: 1
@@ -373,9 +515,9 @@ codes and steps are those of the codes bench in the same run.
      - slow_cold
      - fast_hot
    * - d_inv (mV)
-     - 4.50
-     - 3.96
-     - 5.68
+     - 4.47
+     - 3.94
+     - 5.58
    * - slope factor n
      - 1.141
      - 1.137
@@ -392,38 +534,78 @@ codes and steps are those of the codes bench in the same run.
      - 451
      - 536
      - 444
-   * - bank copy error (%)
-     - -0.57
-     - +0.02
-     - -3.39
-   * - untrimmed output 1, model (nA)
-     - 19.22
-     - 13.25
-     - 31.68
-   * - untrimmed output 1, transistors (nA)
-     - 19.05
-     - 13.14
-     - 31.09
+   * - I_gp, low / high range (nA)
+     - 0.235 / 0.237
+     - 0.091 / 0.093
+     - 0.744 / 0.746
+   * - output 1 moved by I_gp (%)
+     - -1.79
+     - -1.00
+     - -3.43
+   * - e_unit, low / high range (%)
+     - -0.27 / -0.29
+     - -1.03 / -1.07
+     - -0.18 / -0.20
+   * - I_gn, low / high range (nA)
+     - 0.197 / 0.978
+     - 0.033 / 0.149
+     - 1.474 / 8.725
+   * - output 1 moved by I_gn, low / high range (%)
+     - -1.04 / -1.03
+     - -0.25 / -0.23
+     - -4.65 / -5.51
+   * - I_off, low range (nA)
+     - 0.0020
+     - 0.0003
+     - 0.0232
+   * - e_sink, low / high range (%)
+     - +0.26 / +0.10
+     - +0.17 / +0.08
+     - +0.62 / +0.16
+   * - bank, output 1 over A_range I, low / high range (%)
+     - -2.25 / -2.44
+     - -1.80 / -1.93
+     - -6.33 / -7.70
+   * - untrimmed output 1, model / transistors, low range (nA)
+     - 18.79 / 18.78
+     - 12.97 / 12.92
+     - 30.40 / 30.35
+   * - untrimmed output 1, model / transistors, high range (nA)
+     - 93.75 / 93.74
+     - 64.75 / 64.51
+     - 149.78 / 149.52
    * - model_agreement (%)
-     - +0.89
-     - +0.84
-     - +1.90
+     - +0.01
+     - +0.38
+     - +0.19
+   * - model_agreement_high (%)
+     - +0.01
+     - +0.39
+     - +0.18
+   * - high over low range, model / transistors
+     - 4.990 / 4.990
+     - 4.993 / 4.993
+     - 4.927 / 4.927
    * - range of the 64 codes, model / transistors
-     - 2.917 / 2.915
-     - 2.904 / 2.902
-     - 2.920 / 2.897
+     - 2.919 / 2.913
+     - 2.905 / 2.898
+     - 2.918 / 2.887
    * - spare codes below and above, model / transistors
-     - 34, 29 / 35, 28
-     - 56, 7 / 57, 6
-     - 5, 58 / 6, 57
+     - 36, 27 / 36, 27
+     - 58, 5 / 58, 5
+     - 7, 56 / 7, 56
    * - steps (%), model / transistors
-     - 1.71 to 1.72 / 1.71 to 1.72
-     - 1.70 to 1.71 / 1.70 to 1.71
+     - 1.71 to 1.72 / 1.70 to 1.73
+     - 1.70 to 1.71 / 1.69 to 1.72
      - 1.70 to 1.72 / 1.68 to 1.71
 
-The bank's copy error of -3.4% at fast_hot is the gate leakage of its five 3.5/200 gates,
-which the reference copy feeds. It is part of both the model and the transistors, so the
-agreement holds there too.
+The earlier model had no term for the gate current on vbp, and took the bank's error from
+a block fed by ideal copies; it read +1.90% at fast_hot (CI run of commit a2f2b7b). At
+fast_hot I_gp now moves output 1 by 3.4%, and I_gn by 4.7% in the low range and 5.5% in the
+high range, because the five 3.5/200 gates on vbn draw their current from the reference's
+copy. With each term taken from its own block, the agreement is within 0.4% at every corner
+in both ranges. The range ratio falls to 4.93 at fast_hot
+because the high range's five gates draw five times the current from vbn.
 
 Yield
 -----
@@ -435,24 +617,26 @@ variables with the kit's corners at three sigma, clipped there, and interpolates
 results between the corners. Its mismatch comes from the kit's mismatch parameters for
 the drawn sizes (threshold 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos,
 current factor 0.5% um and 0.33% um, rhigh sheet 5% um and width 0.01 um): M1, each of
-the eight M2 units, the PMOS mirror and its copy into the bank, the bank's reference and
-output 1, the base and every unit of the string. A die passes when output 1 stays within
+the eight M2 units, the PMOS mirror, the five copy units of the bank, the bank's reference
+and output 1, the base and every unit of the string. A die passes when output 1 stays within
 3% of 20 nA from 1.1 to 1.3 V with its voltage from 0.3 V to vdd - 0.3 V, every step lies
 between 0.5 and 2% at 27 C and 1.2 V, at 0 C and 1.1 V and at 70 C and 1.3 V, at least 2
 codes are left at each end in the last two conditions, and the drift from 0 to 70 C and
-1.1 to 1.3 V stays within -25% and +35%.
+1.1 to 1.3 V stays within -25% and +35%. Each die is also read in the high range at the
+code that its low-range trim keeps, where it passes when output 1 stays within 3% of 100 nA
+under the same conditions and its drift stays within -25% and +35%.
 
-All 1000 dies passed (yield 100%, no die failed any row). With the process held at a
-corner, the mismatch alone spreads the untrimmed output by 0.95% at tt, 1.09% at
-slow_cold and 0.78% at fast_hot (one sigma), against 1.09% and 0.80% from a 200-seed
-transistor run of the schematic at slow_cold and fast_hot.
+All 1000 dies passed in both ranges (yield 100%, no die failed any row), in the model bench
+of each corner of the .ci/run of commit cc8816d. With the process held at a corner, the
+mismatch alone spreads the untrimmed output by 0.94% at tt, 1.07% at slow_cold and 0.79% at
+fast_hot (one sigma).
 
 Noise by block
 --------------
 
-The model bench also runs .noise on output 1 of the whole macro at the reset code and
-integrates each device's share of the density from 1 Hz to 10 kHz, grouped by block. The
-total equals the noise bench's figure.
+The model bench also runs .noise on output 1 of the whole macro at the reset code, low
+range, and integrates each device's share of the density from 1 Hz to 10 kHz, grouped by
+block, in the same run. The total equals the noise bench's figure.
 
 .. list-table::
    :header-rows: 1
@@ -462,29 +646,29 @@ total equals the noise bench's figure.
      - slow_cold
      - fast_hot
    * - M1 and M2
-     - 0.015
-     - 0.017
-     - 0.013
+     - 0.014
+     - 0.016
+     - 0.012
    * - PMOS mirror and its cascodes
-     - 0.042
-     - 0.049
-     - 0.034
+     - 0.040
+     - 0.046
+     - 0.032
    * - trim string and switches
-     - 0.021
-     - 0.023
-     - 0.017
+     - 0.019
+     - 0.022
+     - 0.016
    * - mirror bank
      - 0.050
-     - 0.060
-     - 0.038
+     - 0.061
+     - 0.039
    * - every other device
-     - 0.008
-     - 0.010
      - 0.007
+     - 0.010
+     - 0.006
    * - total (noise bench)
-     - 0.071
-     - 0.083
-     - 0.056
+     - 0.069
+     - 0.082
+     - 0.054
 
 Trim decoder
 ============
@@ -504,14 +688,15 @@ so the supply current includes every placed cell.
    * - Quantity
      - Value
    * - Cells
-     - 106 (92 from synthesis, 14 buffers placed by the flow for the fanout limit), and
-       93 fill cells without devices
+     - 108 (94 from synthesis, with the buffer of range_on and the inverter of
+       range_off, and 14 buffers placed by the flow for the fanout limit), and fill cells
+       without devices
    * - Die
      - 42.9 by 42.9 um, core 66% full
    * - Setup slack, worst of slow and fast
-     - 46.66 ns (slow)
+     - 46.42 ns (slow)
    * - Hold slack, worst of slow and fast
-     - 52.11 ns (fast)
+     - 52.03 ns (fast)
    * - Router violations
      - 0
 
@@ -522,7 +707,7 @@ Verification
 ============
 
 Planted faults are applied to a copy of the project by signoff, and each was caught in the
-same run.
+.ci/run of commit cc8816d.
 
 .. list-table::
    :header-rows: 1
@@ -532,17 +717,23 @@ same run.
      - Figure
    * - trim_line_swapped (lines 13 and 31 swapped in schematic and layout)
      - trim_step, and core_trim_step in signoff/core.toml
-     - 2.85% at fast_hot, 3.21% at ff with wcs passives
+     - 2.84% at fast_hot, 3.21% at ff with wcs passives
    * - decoder_off_by_one (each line one count late)
      - decoder_bench
-     - 254 failures
-   * - bank_copy_slip (bank reference drawn 3.3/200)
+     - 506 failures
+   * - bank_copy_slip (bank reference drawn as two 1.70/200 fingers, 3.4/200)
      - model_agreement
-     - -6.91% at slow_cold, -4.57% at fast_hot
+     - -3.16% at tt; 2 of the 3 corners outside the limit, -2.62% at the third
    * - reversed_unit_lengths (units drawn in reverse order)
      - lvs and core_trim_step in signoff/core.toml
      - unit lengths differ in LVS, step 4.96% at fast_hot
 
-The whole .ci/run took 88.0 CPU-minutes under /usr/bin/time, 13.3 minutes on 8 cores,
-against an aim of 100 (doc/cpu_time.rst gives each configuration). A later clean-clone
-run of commit c30e2a2 gave the same figures and took 94.4 CPU-minutes.
+The whole .ci/run of commit cc8816d took 183.6 CPU-minutes, 30.3 minutes on 8 cores by the
+runtime record (doc/cpu_time.rst gives each configuration), and 185.1 CPU-minutes and 31.7
+minutes under /usr/bin/time. That is over the aim of 150 CPU-minutes and 30 minutes. The
+codes bench's 93 runs took about 82 s each by their run folders' times in the .ci/run of
+commit 0b7fb48, against 33 to 43 s of CPU recorded for the landed macro. The deck of the
+landed macro (commit 2122b44), run on this machine beside that .ci/run, took 96 s of CPU
+for the same sweep at slow_cold with 11,251 iterations, and the deck with the high range 78
+s with 8,225, so the longer runs come from the machine's speed during these runs rather
+than from the high range; the aim is not met and stays open.

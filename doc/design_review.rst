@@ -1,15 +1,17 @@
 Design review findings
 ======================
 
-The design review of the plan found findings 1 to 16 before any design work, and a second
-review of the macro as built and of the plan for the drawn core found findings 17 to 24.
+The design review of the plan found findings 1 to 16 before any design work, a second
+review of the macro as built and of the plan for the drawn core found findings 17 to 24,
+and a third review of the specification as built and of the plan for the high range and
+the drawn blocks found findings 25 to 33.
 Each row gives the failing case, the severity, the fix taken and the test or run of this
 project that covers it. Figures in the failing-case column are the reviews' own, from hand
 calculation, the reviewers' test circuits and the first cut's sign-off run, not from the
 design as it now stands. Figures in the fix column of rows 1 to 16 come from the schematic
 in the CI run of commit db24f08 (the first cut), except the leakage of the stacked NMOS
 injector, which comes from a run of the first start-up circuit noted in the design
-failures. Rows 17 to 24 name their own runs.
+failures. Rows 17 to 33 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +246,96 @@ failures. Rows 17 to 24 name their own runs.
        flow and their faults, clean-clone runs of .ci/run took 88.0 CPU-minutes (commit
        a2f2b7b, 13.3 minutes on 8 cores) and 94.4 CPU-minutes (commit c30e2a2).
      - the CPU time record of the clean-clone run, and its pytest cases.
+   * - 25
+     - In the high range the sinks fall out of saturation.
+     - At 100 nA with the low range's cascode bias, the sinks' VDS falls to 101 to 117 mV
+       and output 1 moves 3.7 to 5.5% from 0.3 V to vdd - 0.3 V.
+     - high
+     - The cascode bias diode is four 0.3/100 fingers in the low range and one in the high
+       range, so vcn follows the sinks' inversion level, and the sink cascodes are two 24/8
+       fingers each, wide enough to stay in weak inversion at 100 nA. In the .ci/run of a
+       clean clone of commit cc8816d, output 1 moved 0.17 to 0.31% across its voltage range in the
+       high range, and high_range_output was -1.71 to +1.26% over the corners and 30 seeds.
+     - trim bench in both ranges at every corner (high_range_output,
+       high_range_compliance).
+   * - 26
+     - bank_copy_slip stops being caught once the bank is drawn.
+     - A slip in the schematic alone changes nothing once signoff simulates the extracted
+       bank.
+     - high
+     - Belongs to the next stage, which draws the bank: the slip will then be made in the
+       schematic and in layout/mirror_bank.py, with the layout's make target as the
+       fault's build. Until then the bank is simulated from its schematic, and the fault
+       patches the schematic's reference, now two 1.70/200 fingers against two 1.75/200.
+     - the faults of signoff/volbias.toml once the bank is drawn.
+   * - 27
+     - A range change settles in about 200 us, not the 100 us budgeted.
+     - vbn's thin oxide (about 40 pF effective) discharges with the reference's own
+       current going down from 100 nA: 180 to 225 us within 5% at slow_cold.
+     - medium
+     - The row range_switch allows 500 us. The range bench toggles range_high while the
+       macro runs, at the reset code, at the trimmed code and with a part trimmed at 27 C
+       read at 0 C; the units are switched at their sources, so nothing is switched on
+       vcp. In the .ci/run of commit cc8816d output 1 settled within 5% in 79 to 212 us (worst at slow_cold, reset code, 100 to 20 nA).
+     - range bench at every corner (range_switch).
+   * - 28
+     - The off high-range units leak into vbn and vbp at the fast corners.
+     - Four off 8/2 cascodes leak 1.37 nA into vbn at fast_hot, and eight off fingers held
+       in inversion draw 0.79 nA of gate current from vbp.
+     - medium
+     - Every copy unit, the always-on one included, has the same 2/0.5 source switch, so
+       off units leave inversion; their finger drains and sources are held low by 0.3/1
+       PMOS pull-downs and their cascodes are 2/0.3, so an off unit's drain junction on
+       vbn is small. A ballast of four 2/40 fingers at zero VDS, on in the low range only,
+       keeps vbp's gate load the same in both ranges. The model bench's block simulation
+       puts the off units' leakage into vbn at 0.077% of the low-range output at
+       fast_hot and 0.031% at ff and 27 C, and vbp's gate current differs by 1.5 pA at fast_hot (0.744 against 0.746 nA)
+       between the ranges (.ci/run of commit cc8816d).
+     - model bench (off_leak_pct, off_leak_27c_pct, gate_vbp_na, gate_vbp_high_na); trim
+       and codes benches at fast_hot (trimmed_output, untrimmed).
+   * - 29
+     - The macro's LVS would fail as stage 6 was planned.
+     - Decoder pins in line order make t63 cross 42 other lines, and circuits/volbias.spice
+       keeps two ideal wire capacitors.
+     - medium
+     - Belongs to the stage that assembles the macro: the flow will place each decoder
+       output pin at the x of the core port it feeds, and the wire estimates will move
+       to the benches' fixture. Nothing of it is built yet.
+     - LVS of signoff/macro.toml, once the macro is assembled.
+   * - 30
+     - Two rows of signoff/core.toml audited what signoff itself checks.
+     - core_unit_lengths re-checked resistor lengths that LVS compares, and
+       core_junctions re-checked signoff's own extraction.
+     - low
+     - Both rows and their bench were removed; their one reading (0 transistors without
+       junction areas, 0 of 63 units off their length, CI run of commit a2f2b7b) is kept
+       in the design failures.
+     - LVS and extraction of signoff/core.toml.
+   * - 31
+     - The crossings record predated the model and the solver settings.
+     - doc/crossings.rst came from commit 772825a.
+     - low
+     - crossings/run.py now runs the high range's benches (range, startup_high) beside
+       the benches that read both ranges. Open: at commit cc8816d the function and range
+       benches stalled at ss_bcs where the trim code steps (design failures, "Transients
+       at ss_bcs stall at a code step"), so doc/crossings.rst still records commit
+       772825a.
+     - make crossings, once the stall is mended.
+   * - 32
+     - The model missed 1.9% at fast_hot.
+     - model_agreement was +0.84% (slow_cold), +0.89% (tt) and +1.90% (fast_hot), so a
+       3.4/200 bank slip (2.9%) went unseen at fast_hot.
+     - medium
+     - The model gained the gate current on vbp (I_gp, which the PMOS diode supplies, so
+       M1's branch and every copy carry less than M2's), the gate current from the bank's
+       vbn (I_gn), the copy units' own error and the off units' leakage, each from a block
+       simulation in the model's own deck. In the .ci/run of commit cc8816d model_agreement
+       was +0.01 to +0.38% and model_agreement_high +0.01 to +0.39%, and the fault bank_copy_slip, now a
+       3.4/200 reference, moved it to -3.16% at tt (2 of the 3 corners outside the limit).
+     - model bench (model_agreement, model_agreement_high); fault bank_copy_slip.
+   * - 33
+     - A stale comment in the top netlist.
+     - circuits/volbias.spice said count = bus xor 36.
+     - low
+     - It says count = code + 32, as the decoder takes it.
+     - reading circuits/volbias.spice.

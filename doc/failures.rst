@@ -472,3 +472,18 @@ gate load on vbp still differs by 2 pA at tt and 3 pA at fast_hot between the ra
 bench). Starting each sample from the node voltages of the deck without mismatch was tried
 and dropped: with 577 node sets the same sweep took 120 s against 54 s from the three of
 the running guess, with about the same number of iterations.
+
+Transients at ss_bcs stall at a code step
+-----------------------------------------
+
+In ``make crossings`` at commit cc8816d, the function bench at ss_bcs (ss, 1.1 V, 0 C, bcs
+passives) had run 14.5 CPU-minutes against about 1.5 at the other crossings when the run
+was stopped, and the range bench at ss_bcs 11.5. The function bench's deck run alone at
+code -6 stalled at 1 ms, where the trim code steps, with ngspice's reference time held at
+1.00000e-03. With a 100 ns edge instead of 1 ns the same deck stopped with a timestep too
+small at node t32 of the decoder. Without the off units' source pull-downs it ran through
+in 74 s, and with the pull-down tied from the finger sources to the finger drains instead
+of vss in 52 s, but with that change the range bench's run at 0 C at ss_bcs still stopped
+with a timestep too small. The sign-off corners run through; the crossings were not
+recorded again. This stays open: the off units' internal nodes, held only by
+subthreshold currents, are the first suspect for the stiff steps.

@@ -296,7 +296,16 @@ def draw_range(axes, data):
         time, current, _ = data[corner]
         axes.plot(time * 1e6, current * 1e9, color=COLORS[corner], label=corner)
     axes.set_xlim(min(time[0] for time, _, _ in data.values()) * 1e6, max(time[-1] for time, _, _ in data.values()) * 1e6)
-    axes.set_ylim(bottom=0)
+
+    # the switching edges kick output 1 for well under a microsecond; the axis shows the
+    # settling and says that those spikes leave it
+    settled = [current[np.all([np.abs(time - edge) > 5e-6 for edge in edges], axis=0)]
+               for time, current, edges in data.values()]
+    top = 1.3 * max(values.max() for values in settled)
+    axes.set_ylim(0, top * 1e9)
+    if any(current.max() > top for _, current, _ in data.values()):
+        axes.text(0.01, 0.97, "spikes at the edges, under 1 us long, run off the axis",
+                  transform=axes.transAxes, va="top", fontsize="small")
     axes.legend(loc="upper right")
     axes.set_xlabel("time from range_high rising (µs)")
     axes.set_ylabel("trimmed output 1 (nA)")

@@ -82,52 +82,68 @@ beside the 50 by 50 um MIM; the PMOS cascodes and the interdigitated PMOS mirror
 
 ## Results
 
-The figures below come from two runs of commit a2f2b7b at the corners tt (1.2 V, 27 C),
-slow_cold (ss, 1.1 V, 0 C, wcs passives) and fast_hot (ff, 1.3 V, 70 C, bcs passives),
-with 30 fixed seeds where a row has samples. The column "extracted core" is the whole
-`signoff run` that `.ci/run` made on a clean clone with an empty HOME, in which the core
-is extracted from its layout (capacitance only) and the start-up, the bank and the routed
-decoder are simulated from their netlists. Its verdict was SIGNOFF PASS, with nothing
-pending. The column "schematic" is `signoff sim signoff/volbias.toml` of every bench with
-`--schematic` in a clean clone of the same commit. Ranges run from the least to the
-greatest value over the corners and seeds, and the last column names where the worst
-extracted figure fell. Rows marked model come from the error model against the
-transistors, and rows marked flow from the stock OpenROAD flow. doc/datasheet.rst gives
-the model's parameters, its yield, the noise by block, the decoder's flow and the curves.
+The figures below come from the `signoff run` that `.ci/run` made on a clean clone of
+commit cc8816d with an empty HOME, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.1 V,
+0 C, wcs passives) and fast_hot (ff, 1.3 V, 70 C, bcs passives), with 30 fixed seeds where
+a row has samples. The core is extracted from its layout (capacitance only), and the
+start-up, the bank and the routed decoder are simulated from their netlists. Its verdict
+was SIGNOFF PASS for both configurations, with the three blocks not yet drawn on the
+pending list. Ranges run from the least to the greatest value over the corners and seeds,
+and the last column names where the worst figure fell. Rows marked model come from the
+error model against the transistors, and rows marked flow from the stock OpenROAD flow.
+doc/datasheet.rst gives the model's terms, the yield of both ranges, the noise by block,
+the range change, the decoder's flow and the curves.
 
-| Row | Limit | Extracted core | Schematic | Worst at |
-|---|---|---|---|---|
-| function_typical | -3 to 3% | +0.22% | +0.21% | tt |
-| function | -3 to 3% | +0.22 to +0.30% | +0.21 to +0.33% | fast_hot |
-| trimmed_output | -3 to 3% | -0.07 to +0.99% | -0.08 to +0.99% | fast_hot, 27 C |
-| trimmed_output_mismatch | -3 to 3% | -1.10 to +1.09% | -1.13 to +1.02% | tt seed 6, 27 C |
-| drift | -25 to 35% | -14.4 to +26.7% | -14.4 to +26.7% | slow_cold |
-| trim_step | 0.5 to 2% | 1.68 to 1.72% | 1.68 to 1.72% | tt |
-| trim_step_mismatch | 0.5 to 2% | 1.61 to 1.90% | 1.59 to 1.88% | tt seed 15 |
-| untrimmed | at least 2 codes | 6 | 6 | slow_cold |
-| untrimmed_mismatch | at least 2 codes | 4 | 4 | slow_cold seed 11 |
-| mismatch_out2 to mismatch_out4 | sigma at most 1% | 0.44, 0.42, 0.51% | 0.33, 0.44, 0.35% | tt, 30 seeds |
-| startup | at most 1000 us | 325 us | 346 us | slow_cold |
-| startup_quiet | at most 0.2 nA | 0.0077 nA | 0.0077 nA | fast_hot |
-| core_loop_stability | at most 1 dB | 0 dB | 0 dB | every corner |
-| supply_current | at most 150 nA | 101.2 nA | 101.2 nA | tt, code +3 |
-| model_agreement (model) | -3 to 3% | +0.84 to +1.90% | +0.85 to +1.89% | fast_hot |
-| yield (model, stretch) | at least 99% | 100% | 100% | 1000 model dies |
-| noise (stretch) | at most 1% | 0.083% | 0.083% | slow_cold |
-| decoder_bench, decoder_reset | 0 | 0 failures, 0 unknown outputs | the same | RTL and routed netlist |
-| decoder_setup (flow) | at least 0 ns | 46.66 ns | the same | slow Liberty |
-| decoder_hold (flow) | at least 0 ns | 52.11 ns | the same | fast Liberty |
-| decoder_routed (flow) | no violation | 0 | the same | detailed router |
-| core_headroom (own row) | at least 0 mV over 4 UT + 50 mV | 62.6 mV | 62.6 mV | fast_hot |
-| core_vds_match (own row) | at most 15 mV | 9.6 mV | 9.6 mV | fast_hot |
-| core_cascode_bias (own row) | at most 15 mV over 1.1 to 1.3 V | 0.28 mV | 0.32 mV | fast_hot |
+Low range (range_high = 0), the specification's rows, with the four high-range copy units
+present and off:
 
-The untrimmed output sits 6 codes from the top end at slow_cold and 6 from the bottom end
-at fast_hot (the codes bench prints both ends). The mismatch sigmas of outputs 2 to 4 differ
-between the two columns because the extracted core orders its devices differently, so the
-same seeds draw other values for the bank. The model's mismatch alone spreads the untrimmed
-output by 0.95 to 1.09% (one sigma) over the corners, and all 1000 model dies met every row
-that the model judges.
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| function_typical | -3 to 3% | +0.52% | tt |
+| function | -3 to 3% | -0.36 to +0.52% | tt |
+| trimmed_output | -3 to 3% | -0.86 to +0.80% | slow_cold, 27 C |
+| trimmed_output_mismatch | -3 to 3% | -1.12 to +1.29% | fast_hot seed 8, 27 C |
+| drift | -25 to 35% | -14.9 to +27.1% | slow_cold |
+| trim_step | 0.5 to 2% | 1.68 to 1.73% | tt |
+| trim_step_mismatch | 0.5 to 2% | 1.58 to 1.86% | tt seed 7 |
+| untrimmed | at least 2 codes | 5 | slow_cold |
+| untrimmed_mismatch | at least 2 codes | 3 | slow_cold seed 3 |
+| mismatch_out2 to mismatch_out4 | sigma at most 1% | 0.48, 0.48, 0.39% | tt, 30 seeds |
+| startup | at most 1000 us | 195 to 301 us | slow_cold |
+| startup_quiet | at most 0.2 nA | 0.0077 nA | fast_hot |
+| core_loop_stability | at most 1 dB | 0 dB | every corner |
+| supply_current | at most 150 nA | 102.6 nA | tt, code +4 |
+| model_agreement (model) | -3 to 3% | +0.01 to +0.38% | slow_cold |
+| yield (model, stretch) | at least 99% | 100% | 1000 model dies |
+| noise (stretch) | at most 1% | 0.054 to 0.082% | slow_cold |
+| decoder_bench, decoder_reset | 0 | 0 failures, 0 unknown outputs | RTL and routed netlist |
+| decoder_setup (flow) | at least 0 ns | 46.42 ns | slow Liberty |
+| decoder_hold (flow) | at least 0 ns | 52.03 ns | fast Liberty |
+| decoder_routed (flow) | no violation | 0 | detailed router |
+| core_headroom (own row) | at least 0 mV over 4 UT + 50 mV | 61.2 mV | fast_hot |
+| core_vds_match (own row) | at most 15 mV | 9.7 mV | fast_hot |
+| core_cascode_bias (own row) | at most 15 mV over 1.1 to 1.3 V | 0.40 mV | fast_hot |
+
+High range (range_high = 1), the project's own rows, read at the code that the low range's
+trim keeps:
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| high_range_output | within 3% of 100 nA | -1.71 to +1.26% | tt seed 14, 27 C |
+| high_range_compliance | at most 1% | 0.17 to 0.31% | fast_hot, 27 C |
+| high_range_mismatch (out2 to out4) | sigma below 1% | 0.33, 0.33, 0.27% | tt, 30 seeds |
+| high_range_drift | -25 to 35% | -14.9 to +26.8% | slow_cold |
+| range_switch | at most 500 us | 79 to 212 us | slow_cold, reset code, 1 to 0 |
+| high_range_startup | at most 1000 us | 88 to 235 us | slow_cold |
+| high_range_supply | at most 200 nA | 183.9 nA | tt, code +4 |
+| model_agreement_high (model) | within 3% | +0.01 to +0.39% | slow_cold |
+
+The untrimmed output sits 5 codes from the top end at slow_cold and 7 from the bottom end
+at fast_hot (the codes bench prints both ends). In the model, all 1000 model dies met every
+row that the model judges, in both ranges. Output 1 settles within 1% in 66 to 69 us after
+a step of one trim code and in at most 525 us after a step across the whole range (range
+bench), which is the wait a tester needs between a step of the production trim and its
+reading.
 
 The drawn core has its own configuration, signoff/core.toml, which judges the extracted
 core alone at the three corners and at the four crossings of doc/crossings.rst. In the
@@ -136,27 +152,30 @@ same CI run it ended in SIGNOFF PASS.
 | Check or row | Limit | Result |
 |---|---|---|
 | DRC (the kit's KLayout deck) | no error | no error |
-| LVS (Magic and netgen, sizes within 1%) | match | match, 69 ports |
+| LVS (Magic and netgen, sizes within 1%) | match | match, 173 devices and 69 ports |
 | core_trim_step | 0.5 to 2 % | 1.59 to 1.72 % over the corners and crossings |
 | drawn_headroom (own row) | at least 0 mV | 22.0 mV (ff with wcs passives) |
 | drawn_vds_match (own row) | at most 15 mV | 13.2 mV (ff with wcs passives) |
 | area | | 29,461 um2 |
 
-Every planted fault was caught in that run: trim_line_swapped by trim_step (2.85% at
-fast_hot) and core_trim_step, decoder_off_by_one by decoder_bench (254 failures),
-bank_copy_slip by model_agreement (-6.91% at slow_cold) and reversed_unit_lengths by LVS
-and core_trim_step. The whole `.ci/run` took 88.0 CPU-minutes under /usr/bin/time, 13.3
-minutes on 8 cores, against an aim of 100 (doc/cpu_time.rst). A later clean-clone run of
-commit c30e2a2, which changed only documents and a check of the flow bench, ended in
-SIGNOFF PASS for both configurations with the same figures and took 94.4 CPU-minutes,
-so the time varies by several percent from run to run on this machine.
+Every planted fault was caught in that run: trim_line_swapped by trim_step (2.84% at
+fast_hot) and core_trim_step, decoder_off_by_one by decoder_bench (506 failures),
+bank_copy_slip, a 3.4/200 reference, by model_agreement (-3.16% at tt) and
+reversed_unit_lengths by LVS and core_trim_step. The whole `.ci/run` took 185.1
+CPU-minutes and 31.7 minutes on 8 cores under /usr/bin/time (183.6 and 30.3 by the runtime
+record, doc/cpu_time.rst), over the aim of 150 CPU-minutes and 30 minutes; the datasheet's
+section on verification gives what was measured of the machine's speed in those hours.
+The make crossings run of the high range stalled at ss_bcs and is not recorded yet
+(doc/failures.rst).
 
 ## Use
 
 The project needs the `signoff` command of this machine kind, which judges every row
 at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
-The pending list is empty, and both configurations end in SIGNOFF PASS.
+The pending list holds the three blocks whose locked limits have no configuration yet
+(mirror_bank, startup and macro, not yet drawn), and both configurations end in SIGNOFF
+PASS.
 
 On a fresh machine of this kind two commands do all the set-up:
 
@@ -188,6 +207,6 @@ One bench alone at one corner runs as `signoff sim signoff/volbias.toml BENCH --
 | benches/ | ngspice decks, their Python posts and the Python command benches |
 | volbias/ | error model, trim procedure, measurements, ngspice session, bench helpers, the datasheet's plots and the CPU time record |
 | crossings/ | the crossing corners, which the core's configuration also includes, and the configuration and runner of the crossings |
-| signoff/ | locked limits, the two configurations and the pending list |
+| signoff/ | locked limits, the two configurations, the locked limits of the three blocks not yet drawn (mirror_bank, startup, macro) and the pending list |
 | tests/ | pytest, planted faults (faults/) and inputs written here (cases/) |
 | doc/ | datasheet, design review table, design failures, crossings, CPU time and the pictures |
