@@ -120,8 +120,10 @@ The range bench (benches/range.py) runs the macro at each corner's supply and te
 with a 10 us supply ramp, toggles range_high while it runs, and prints the time that output
 1 takes to settle within 5% of its final value after each change: at the reset code, at the
 code that the production trim keeps, and for that part read at 0 C. Going down from 100 nA,
-the bank's vbn (about 40 pF of thin oxide) discharges through the reference's own 20 nA,
-which sets the longer of the two directions. Figures from the range bench in the .ci/run of a clean clone of commit cc8816d with an empty HOME.
+the bank's vbn (the ten 1.75/200 gates, about 40 pF effective by the estimate of Design
+review of the plan, finding 27) discharges through the reference's own 20 nA, which sets
+the longer of the two directions. Figures from the range bench in the .ci/run of a clean
+clone of commit cc8816d with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -736,4 +738,7 @@ commit 0b7fb48, against 33 to 43 s of CPU recorded for the landed macro. The dec
 landed macro (commit 2122b44), run on this machine beside that .ci/run, took 96 s of CPU
 for the same sweep at slow_cold with 11,251 iterations, and the deck with the high range 78
 s with 8,225, so the longer runs come from the machine's speed during these runs rather
-than from the high range; the aim is not met and stays open.
+than from the high range. A later clean-clone run of commit cbb4556, which changed only
+documents and the plot of the range change, ended in SIGNOFF PASS for both configurations
+and took 191.2 CPU-minutes and 31.0 minutes under /usr/bin/time with nothing else running,
+so the aim is not met and stays open.

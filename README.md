@@ -66,6 +66,13 @@ carries the same gate current in both ranges. The sinks' cascode bias follows th
 voltage at 100 nA with an output at 0.3 V. The decoder buffers range_high into the
 complementary lines range_on and range_off; after reset range_on is low.
 
+![output 1 over a range change](doc/img/range_change.png)
+
+Output 1 at each corner as range_high rises and falls while the macro runs, at the code
+that the production trim keeps (range bench, .ci/run of a clean clone of commit cc8816d).
+Going up it settles within 5% in 79 to 100 us, going down in 170 to 212 us, because the
+bank's gate capacitance on vbn then discharges through the reference's own 20 nA.
+
 ## Layout
 
 The cell core (the beta multiplier with its trim string) is drawn by layout/core.py and
@@ -165,8 +172,11 @@ reversed_unit_lengths by LVS and core_trim_step. The whole `.ci/run` took 185.1
 CPU-minutes and 31.7 minutes on 8 cores under /usr/bin/time (183.6 and 30.3 by the runtime
 record, doc/cpu_time.rst), over the aim of 150 CPU-minutes and 30 minutes; the datasheet's
 section on verification gives what was measured of the machine's speed in those hours.
-The make crossings run of the high range stalled at ss_bcs and is not recorded yet
-(doc/failures.rst).
+A later clean-clone run of commit cbb4556, which changed only documents and the plot of the
+range change, ended in SIGNOFF PASS for both configurations, with 403 tests passed, and
+took 191.2 CPU-minutes and 31.0 minutes under /usr/bin/time on an otherwise idle machine,
+so the aim is not met. The make crossings run of the high range stalled at ss_bcs and is
+not recorded yet (doc/failures.rst).
 
 ## Use
 
