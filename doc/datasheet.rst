@@ -123,7 +123,8 @@ code that the production trim keeps, and for that part read at 0 C. Going down f
 the bank's vbn (the ten 1.75/200 gates, about 40 pF effective by the estimate of Design
 review of the plan, finding 27) discharges through the reference's own 20 nA, which sets
 the longer of the two directions. Figures from the range bench in the .ci/run of a clean
-clone of commit cc8816d with an empty HOME.
+clone of commit cc8816d with an empty HOME, with the core extracted from its layout and the
+bank, the start-up and the routed decoder simulated from their netlists.
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +187,9 @@ the production trim and its reading.
    Trimmed output 1 at each corner as range_high rises and falls while the macro runs
    (range bench, .ci/run of commit cc8816d).
 
-The off units' leakage and the gate loads on vbp, from the model bench's block simulation
-in the same run:
+The off units' leakage and the gate loads on vbp and vbn, from the model bench's block
+simulations in the same run (the model's own deck, every device at its intended size from
+the kit's models, no layout):
 
 .. list-table::
    :header-rows: 1

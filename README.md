@@ -69,7 +69,9 @@ complementary lines range_on and range_off; after reset range_on is low.
 ![output 1 over a range change](doc/img/range_change.png)
 
 Output 1 at each corner as range_high rises and falls while the macro runs, at the code
-that the production trim keeps (range bench, .ci/run of a clean clone of commit cc8816d).
+that the production trim keeps (range bench, .ci/run of a clean clone of commit cc8816d,
+with the core extracted from its layout and the bank, start-up and routed decoder simulated
+from their netlists).
 Going up it settles within 5% in 79 to 100 us, going down in 170 to 212 us, because the
 bank's gate capacitance on vbn then discharges through the reference's own 20 nA.
 
