@@ -1,10 +1,12 @@
 from volbias.bench import RESET_CODE, corner, run_folder
-from volbias.macro import Macro, deck, error_pct
+from volbias.macro import Macro, deck, error_pct, pin_waveforms, ran_to_end
 from volbias.measure import emit, window_mean
 from volbias.ngspice import Session
 from volbias.trim import trim
 
+RAMP = 10e-6
 LOAD_AT = 1e-3
+EDGE = 1e-9
 STOP = 3e-3
 WINDOW = 0.5e-3
 
@@ -16,12 +18,13 @@ with Session(run_folder()) as session:
     result = trim(macro.read)
     untrimmed = dict(result.visited)[RESET_CODE]
 
-    # power up from the ramp at the reset code, then load the trim code with 1 ns edges
-    code = f"pwl(0 {RESET_CODE} {LOAD_AT} {RESET_CODE} {LOAD_AT + 1e-9} {result.code})"
-    session.load(deck(conditions, f"vdd vdd 0 pwl(0 0 10u {vdd})", code=code))
+    # power up from the ramp at the reset code, then load the trim code on the pins with 1 ns edges
+    pins = pin_waveforms([(0, RESET_CODE, 0), (LOAD_AT, result.code, 0)], vdd, EDGE, RAMP)
+    session.load(deck(conditions, f"vdd vdd 0 pwl(0 0 {RAMP} {vdd})", pins=pins))
     session.command("save i(vout1) i(vout2) i(vout3) i(vout4)")
     session.command(f"tran 5u {STOP}")
     time = session.vector("time")
+    ran_to_end(time, STOP, "the transient")
     outputs = [-session.vector(f"i(vout{k})") for k in range(1, 5)]
 
 started = window_mean(time, outputs[0], LOAD_AT - 0.3e-3, LOAD_AT)

@@ -1,20 +1,27 @@
-import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
 
 from volbias.bench import corner, run_folder
-from volbias.macro import deck, production_trim, record
-from volbias.measure import emit, settling_after, window_mean
+from volbias.macro import deck, pin_waveforms, production_trim, ran_to_end, record
+from volbias.measure import emit, settling_after, spike, window_mean
 from volbias.ngspice import NgspiceError, Session
 from volbias.trim import HIGHEST_CODE, LOWEST_CODE, RESET_CODE
 
 RAMP = 10e-6
-EDGE = 1e-9
 WINDOW = 0.2e-3
 RANGE_BAND = 0.05
 CODE_BAND = 0.01
 COLD = 0.0
+
+# pin edges as a trim register drives them, 1 ns or 100 ns, and the pieces each is written in
+# ngspice 45 cannot finish a run on plain 100 ns edges, so "stepped" writes the same edges in 1 ns
+# pieces, whose breakpoints hold its time steps to 1 ns along them
+EDGES = {"fast": (1e-9, 1), "slow": (100e-9, 1), "stepped": (100e-9, 100)}
+
+# the spike that a range change puts on output 1 lasts well under a microsecond
+SPIKE_SPAN = 1e-6
 
 # steps of 10 us read the settling 2% short against steps of 2 us, and 5 us read it within 0.5%
 MAX_STEP = 5e-6
@@ -57,44 +64,27 @@ def code_segments(kept):
     ]
 
 
-def bus_level(segment):
-    # -32 is driven as +32, which the fixture puts on the bus as the same pattern, so that a
-    # step from +31 crosses one code rather than sweeping vcode through all 63 between
-    return segment.code + 64 if segment.code == LOWEST_CODE else segment.code
-
-
-def pwl(segments, level):
-    points = [(0.0, level(segments[0]))]
-    time = 0.0
-    for before, after in zip(segments, segments[1:]):
-        time += before.length
-        if level(after) != level(before):
-            points += [(time, level(before)), (time + EDGE, level(after))]
-    return "pwl(" + " ".join(f"{t:.9g} {value:g}" for t, value in points) + ")"
-
-
 def event_times(segments):
     return np.cumsum([0.0] + [segment.length for segment in segments])
 
 
-def simulate(session, conditions, segments, temp):
+def simulate(session, conditions, segments, temp, edge, pieces):
     vdd = conditions["vdd"]
-    stop = event_times(segments)[-1]
-    code = pwl(segments, bus_level)
-    range_high = pwl(segments, lambda segment: segment.range_high)
-    session.load(deck(conditions, f"vdd vdd 0 pwl(0 0 {RAMP} {vdd})", code=code, range_high=range_high))
+    events = event_times(segments)
+    stop = events[-1]
+    steps = [(time, segment.code, segment.range_high) for time, segment in zip(events, segments)]
+    pins = pin_waveforms(steps, vdd, edge, RAMP, pieces)
+    session.load(deck(conditions, f"vdd vdd 0 pwl(0 0 {RAMP} {vdd})", pins=pins))
     session.command(f"option temp={temp}")
-    session.command("save i(vout1) v(range)")
+    session.command("save i(vout1) v(range_high)")
     try:
         session.command(f"tran {MAX_STEP} {stop:.9g} 0 {MAX_STEP}")
     except NgspiceError as error:
         raise SystemExit(f"the transient at {temp:g} C failed: {error}")
     time = session.vector("time")
 
-    # a thermometer line can stop the run early with a timestep too small
-    if not math.isclose(time[-1], stop, rel_tol=1e-9):
-        raise SystemExit(f"the transient at {temp:g} C stopped at {time[-1]:.6g} s, not at {stop:.6g} s")
-    return time, -session.vector("i(vout1)"), session.vector("v(range)")
+    ran_to_end(time, stop, f"the transient at {temp:g} C")
+    return time, -session.vector("i(vout1)"), session.vector("v(range_high)") / vdd
 
 
 def measure(time, output, segments, readings):
@@ -110,11 +100,14 @@ def measure(time, output, segments, readings):
         )
 
     figures = []
-    for segment, event, stop in zip(segments[1:], events[1:], events[2:]):
+    for before, segment, event, stop in zip(segments, segments[1:], events[1:], events[2:]):
         try:
             settle, final = settling_after(time, output, event, stop, segment.band, WINDOW)
         except ValueError as error:
             raise SystemExit(f"{segment.label}: {error}")
+        if segment.range_high != before.range_high:
+            peak, charge = spike(time, output, event, SPIKE_SPAN)
+            figures += [(segment.label, "spike_peak_na", peak * 1e9), (segment.label, "spike_charge_fc", charge * 1e15)]
         if not segment.range_high and segment.code in readings:
             if abs(final / readings[segment.code] - 1) > CODE_BAND:
                 raise SystemExit(
@@ -122,10 +115,13 @@ def measure(time, output, segments, readings):
                     "at the operating point"
                 )
         if segment.figure:
-            figures.append((segment.label, segment.figure, settle))
+            figures.append((segment.label, segment.figure, settle * 1e6))
     return figures
 
 
+if len(sys.argv) != 2 or sys.argv[1] not in EDGES:
+    raise SystemExit(f"usage: python3 -m benches.range {' | '.join(EDGES)}")
+edge, pieces = EDGES[sys.argv[1]]
 conditions = corner()
 temp = conditions["temp"]
 folder = run_folder()
@@ -144,7 +140,7 @@ with Session(folder) as session:
         running.append(Segment(kept, 0, SETUP, f"code {RESET_CODE} to {kept}", band=RANGE_BAND))
     trimmed = range_segments(kept, f"trimmed code {kept} at {temp:g} C")
     running += trimmed + code_segments(kept)
-    time, output, range_level = simulate(session, conditions, running, temp)
+    time, output, range_level = simulate(session, conditions, running, temp, edge, pieces)
     # the whole transient stays in the run folder, so that a segment that fails can be read
     record(folder / "range_run.tsv", ("time", "iout1", "range_high"), zip(time, output, range_level))
     figures = measure(time, output, running, readings)
@@ -153,11 +149,12 @@ with Session(folder) as session:
     if temp != COLD:
         label = f"trimmed code {kept} at {COLD:g} C"
         chilled = [Segment(kept, 0, START, label)] + range_segments(kept, label)
-        cold_time, cold_output, _ = simulate(session, conditions, chilled, COLD)
+        cold_time, cold_output, _ = simulate(session, conditions, chilled, COLD, edge, pieces)
         figures += measure(cold_time, cold_output, chilled, cold)
     else:
-        figures += [(f"{label}, the corner's own run", figure, settle)
-                    for label, figure, settle in figures if label in {segment.label for segment in trimmed}]
+        figures += [(f"{label}, the corner's own run", figure, value)
+                    for label, figure, value in figures
+                    if label in {segment.label for segment in trimmed} and figure == "settle_us"]
 
 # output 1 over the trimmed code's range change, from 0.1 ms before it
 change = event_times(running)[running.index(trimmed[0])]
@@ -165,7 +162,7 @@ shown = (time >= change - 0.1e-3) & (time <= change + trimmed[0].length + trimme
 record(folder / "range.tsv", ("time", "iout1", "range_high"),
        zip(time[shown] - change, output[shown], range_level[shown]))
 
-for label, figure, settle in figures:
+for label, figure, value in figures:
     print(label)
-    emit(figure, settle * 1e6)
+    emit(figure, value)
 emit("code", kept)

@@ -8,7 +8,7 @@ CONFIG = "crossings/volbias.toml"
 OUT = Path("build/crossings")
 CROSSINGS = ["ss_hot", "ff_hot_low", "ff_wcs", "ss_bcs"]
 BENCHES = ["core", "stability", "codes", "startup", "startup_high", "mismatch", "trim", "drift", "function", "events",
-           "range"]
+           "range", "range_slow_edges", "range_stepped_edges"]
 
 # label, what it covers, benches, corners, --at settings
 GROUPS = [
@@ -33,7 +33,9 @@ passives, and fast ones with hot, high supply and low-resistance passives. The r
 take each block's bench once, outside CI, at the crossings that those corners leave out,
 and run the start-up at the ends of the trim code, from slow ramps and after supply dips.
 The trim, drift and mismatch benches read both ranges, startup_high starts the macro in the
-high range, and range changes the range and the code while the macro runs.
+high range, and range changes the range and the code while the macro runs, with the pins on
+1 ns edges, on 100 ns edges (range_slow_edges) and on 100 ns edges written in 1 ns pieces
+(range_stepped_edges).
 Every figure comes from the macro at commit {commit}, with its core extracted from the drawn
 layout and the other blocks as schematics, run as the command above each block shows.
 A row that a run misses, and a run that fails, is listed as printed. The drawn core is also

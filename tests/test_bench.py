@@ -109,6 +109,75 @@ def test_deck_without_code_source_raises(monkeypatch, tmp_path):
         macro.deck({"name": "tt", "header": "", "netlist": CORE_NETLIST}, "vdd vdd 0 1.2")
 
 
+def test_pin_waveforms_follow_the_ramp_and_each_step():
+    pins = macro.pin_waveforms([(0, -1, 1), (1e-3, 0, 1), (2e-3, 1, 0)], 1.2, 1e-9, 10e-6)
+    assert pins[0] == "pwl(0 0 1e-05 1.2 0.001 1.2 0.001000001 0 0.002 0 0.002000001 1.2)"
+    assert pins[5] == "pwl(0 0 1e-05 1.2 0.001 1.2 0.001000001 0)"
+    assert pins[6] == "pwl(0 0 1e-05 1.2 0.002 1.2 0.002000001 0)"
+
+
+def test_pin_waveforms_edge_sets_the_ramp_of_each_pin():
+    slow = macro.pin_waveforms([(0, 0, 0), (1e-3, 1, 0)], 1.0, 100e-9, 10e-6)
+    assert slow[0] == "pwl(0 0 0.001 0 0.0010001 1)"
+    assert slow[1:] == ["pwl(0 0)"] * 6
+
+
+def test_pin_waveforms_in_pieces_keep_the_edge():
+    stepped = macro.pin_waveforms([(0, 0, 0), (1e-3, 1, 0)], 1.0, 100e-9, 10e-6, pieces=4)
+    assert stepped[0] == "pwl(0 0 0.001 0 0.001000025 0.25 0.00100005 0.5 0.001000075 0.75 0.0010001 1)"
+    falling = macro.pin_waveforms([(0, 1, 0), (1e-3, 0, 0)], 1.0, 100e-9, 10e-6, pieces=2)
+    assert falling[0] == "pwl(0 0 1e-05 1 0.001 1 0.00100005 0.5 0.0010001 0)"
+
+
+@pytest.mark.parametrize("pieces", [0, 2.5, -1])
+def test_pin_waveforms_refuse_pieces(pieces):
+    with pytest.raises(ValueError):
+        macro.pin_waveforms([(0, 0, 0), (1e-3, 1, 0)], 1.0, 100e-9, 10e-6, pieces=pieces)
+
+
+def test_pin_waveforms_levels_match_the_pin_table():
+    steps = [(0, 0, 0)] + [(k * 1e-4, code, 0) for k, code in enumerate((31, -32, -1, 7), start=1)]
+    pins = macro.pin_waveforms(steps, 1.1, 1e-9, 10e-6)
+    for bit, source in enumerate(pins[:6]):
+        values = [float(word) for word in source[4:-1].split()[1::2]]
+        assert values[-1] == bench.pin_levels(7, 1.1)[bit]
+
+
+@pytest.mark.parametrize("steps", [[], [(1e-6, 0, 0)], [(0, 0, 0), (5e-6, 1, 0)], [(0, 0, 0), (1e-3, 1, 0), (1e-3, 2, 0)],
+                                   [(0, 0, 2)], [(0, 40, 0)]])
+def test_pin_waveforms_refuse_bad_steps(steps):
+    with pytest.raises(ValueError):
+        macro.pin_waveforms(steps, 1.2, 1e-9, 10e-6)
+
+
+def test_deck_drives_the_pins_from_their_sources():
+    pins = [f"pwl(0 0 1 {k})" for k in range(7)]
+    text = macro.deck({"name": "tt", "header": "", "netlist": CORE_NETLIST}, "vdd vdd 0 1.2", pins=pins)
+    for bit in range(6):
+        assert f"vpin{bit} bus{bit} 0 pwl(0 0 1 {bit})" in text
+        assert not re.search(rf"^bbit{bit} ", text, re.MULTILINE)
+    assert "vpin6 rangebus 0 pwl(0 0 1 6)" in text and "brange" not in text
+    assert "rbus0 bus0 trim0 1k" in text and "rrange rangebus range_high 1k" in text
+
+
+def test_deck_refuses_pins_it_cannot_place(monkeypatch, tmp_path):
+    corner = {"name": "tt", "header": "", "netlist": CORE_NETLIST}
+    with pytest.raises(ValueError):
+        macro.deck(corner, "vdd vdd 0 1.2", pins=["0"] * 6)
+    broken = tmp_path / "fixture.spice"
+    broken.write_text(FIXTURE.read_text().replace("bbit3 bus3", "bbit3 busx"))
+    monkeypatch.setattr(macro, "FIXTURE", broken)
+    with pytest.raises(NgspiceError, match="bbit3"):
+        macro.deck(corner, "vdd vdd 0 1.2", pins=["0"] * 7)
+
+
+def test_ran_to_end_accepts_a_whole_run_only():
+    macro.ran_to_end(np.array([0.0, 1e-3, 3e-3]), 3e-3, "run")
+    for time in (np.array([0.0, 1e-3, 2.9e-3]), np.array([0.0, 3.1e-3]), np.array([])):
+        with pytest.raises(SystemExit, match="stopped at"):
+            macro.ran_to_end(time, 3e-3, "run")
+
+
 def test_error_pct():
     assert macro.error_pct(20e-9) == pytest.approx(0)
     assert macro.error_pct(20.6e-9) == pytest.approx(3)

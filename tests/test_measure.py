@@ -18,6 +18,7 @@ from volbias.measure import (
     settling_after,
     spare_codes,
     spare_ends,
+    spike,
     vds_figures,
     steps_pct,
     supply_current,
@@ -183,6 +184,57 @@ def test_settling_after_rejects_record(case):
         value = np.zeros_like(value)
     with pytest.raises(ValueError):
         settling_after(time, value, EVENTS[1], EVENTS[2], 0.05, 0.2e-3)
+
+
+# spike after a range change
+
+SPIKE_TIME = np.linspace(0, 10e-6, 10001)
+
+
+def pulse(level, height, start, width):
+    return level + np.where((SPIKE_TIME >= start) & (SPIKE_TIME < start + width), height, 0.0)
+
+
+def test_spike_upward_peak_and_charge():
+    peak, charge = spike(SPIKE_TIME, pulse(20e-9, 1e-6, 2e-6, 2e-9), 1.5e-6, 1e-6)
+    assert peak == pytest.approx(1e-6)
+    assert charge == pytest.approx(2e-15, rel=0.02)
+
+
+def test_spike_downward_keeps_its_sign():
+    peak, charge = spike(SPIKE_TIME, pulse(100e-9, -40e-9, 2e-6, 0.1e-6), 1.5e-6, 1e-6)
+    assert peak == pytest.approx(-40e-9)
+    assert charge == pytest.approx(-4e-15, rel=0.02)
+
+
+def test_spike_larger_excursion_wins_in_both_orders():
+    dip_then_rise = pulse(20e-9, -5e-9, 2e-6, 0.1e-6) + pulse(0, 9e-9, 2.2e-6, 0.1e-6)
+    rise_then_dip = pulse(20e-9, 9e-9, 2e-6, 0.1e-6) + pulse(0, -5e-9, 2.2e-6, 0.1e-6)
+    assert spike(SPIKE_TIME, dip_then_rise, 1.5e-6, 1e-6)[0] == pytest.approx(9e-9)
+    assert spike(SPIKE_TIME, rise_then_dip, 1.5e-6, 1e-6)[0] == pytest.approx(9e-9)
+
+
+def test_spike_reads_against_the_level_at_its_event():
+    # a pulse before the event is no part of the spike
+    value = pulse(20e-9, 1e-6, 1e-6, 2e-9) + pulse(0, 3e-9, 4e-6, 0.2e-6)
+    peak, charge = spike(SPIKE_TIME, value, 3.5e-6, 1e-6)
+    assert peak == pytest.approx(3e-9)
+    assert charge == pytest.approx(0.6e-15, rel=0.02)
+
+
+@pytest.mark.parametrize("event, span", [(-1e-6, 1e-6), (9.5e-6, 1e-6), (1e-6, 0), (1e-6, -1e-6)])
+def test_spike_rejects_span(event, span):
+    with pytest.raises(ValueError):
+        spike(SPIKE_TIME, pulse(20e-9, 1e-6, 2e-6, 2e-9), event, span)
+
+
+def test_spike_rejects_garbled_record():
+    value = pulse(20e-9, 1e-6, 2e-6, 2e-9)
+    value[2500] = math.nan
+    with pytest.raises(ValueError):
+        spike(SPIKE_TIME, value, 1.5e-6, 1e-6)
+    with pytest.raises(ValueError):
+        spike(SPIKE_TIME[::-1], value, 1.5e-6, 1e-6)
 
 
 # window mean

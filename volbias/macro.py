@@ -2,7 +2,7 @@ import math
 import re
 from pathlib import Path
 
-from volbias.bench import TARGET, running
+from volbias.bench import TARGET, pin_levels, running
 from volbias.ngspice import NgspiceError
 from volbias.trim import RESET_CODE, trim
 
@@ -53,8 +53,49 @@ SWEEP_OPTIONS = "noopiter gminfactor=3"
 RUNNING_GUESS = ".nodeset v(xdut.vbp)={vdd - 0.4} v(xdut.vbn)=0.1 v(xdut.x)=0.5"
 
 
-def deck(corner, supply, code=RESET_CODE, nodeset="", static=False, range_high=None):
-    """A deck of the whole macro; static decks hold no coupling capacitors, which no DC solution sees."""
+# the fixture's sources of trim0 to trim5 and range_high, each behind its 1 kohm
+PIN_SOURCES = [re.compile(rf"^bbit{bit} (bus{bit}) 0 v = .*$", re.MULTILINE) for bit in range(6)]
+PIN_SOURCES.append(re.compile(r"^brange (rangebus) 0 v = .*$", re.MULTILINE))
+
+
+def pin_waveforms(steps, vdd, edge, ramp, pieces=1):
+    """PWL sources of trim0 to trim5 and range_high for (time, code, range_high) steps, as a register drives them.
+
+    Each pin follows the supply ramp to its first level and moves on a linear edge of the given
+    length from each step's time. pieces > 1 writes each edge as that many equal segments: the
+    same edge, on which ngspice's breakpoints hold every time step to edge / pieces.
+    """
+    if not steps or steps[0][0] != 0:
+        raise ValueError("the first step must be at time 0")
+    times = [time for time, _, _ in steps]
+    if any(later - earlier <= edge for earlier, later in zip(times, times[1:])) or len(steps) > 1 and times[1] < ramp:
+        raise ValueError("steps must come after the ramp and more than one edge apart")
+    if not (edge > 0 and ramp > 0) or pieces < 1 or int(pieces) != pieces:
+        raise ValueError(f"edge {edge} and ramp {ramp} must be positive and pieces {pieces} a whole number")
+
+    levels = []
+    for _, code, range_high in steps:
+        if range_high not in (0, 1):
+            raise ValueError(f"range_high is {range_high!r}, not 0 or 1")
+        levels.append(pin_levels(code, vdd) + [vdd * range_high])
+
+    sources = []
+    for pin in range(7):
+        first = levels[0][pin]
+        points = [(0.0, 0.0)] + ([(ramp, first)] if first else [])
+        for (time, _, _), before, after in zip(steps[1:], levels, levels[1:]):
+            if after[pin] != before[pin]:
+                points += [(time + edge * k / pieces, before[pin] + (after[pin] - before[pin]) * k / pieces)
+                           for k in range(pieces + 1)]
+        sources.append("pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")")
+    return sources
+
+
+def deck(corner, supply, code=RESET_CODE, nodeset="", static=False, range_high=None, pins=None):
+    """A deck of the whole macro; static decks hold no coupling capacitors, which no DC solution sees.
+
+    pins, from pin_waveforms, drives trim0 to trim5 and range_high in place of the code and range voltages.
+    """
     fixture = FIXTURE.read_text()
     if CODE_SOURCE not in fixture:
         raise NgspiceError(f"{FIXTURE} has no line '{CODE_SOURCE}'")
@@ -63,6 +104,13 @@ def deck(corner, supply, code=RESET_CODE, nodeset="", static=False, range_high=N
         if range_source not in fixture:
             raise NgspiceError(f"{FIXTURE} has no line '{range_source}'")
         fixture = fixture.replace(range_source, f"vrange range 0 {range_high}")
+    if pins is not None:
+        if len(pins) != len(PIN_SOURCES):
+            raise ValueError(f"{len(pins)} pin sources, not {len(PIN_SOURCES)}")
+        for number, (pattern, source) in enumerate(zip(PIN_SOURCES, pins)):
+            fixture, found = pattern.subn(lambda match: f"vpin{number} {match.group(1)} 0 {source}", fixture)
+            if found != 1:
+                raise NgspiceError(f"{FIXTURE} has no line that matches {pattern.pattern}")
 
     # the drawn core comes extracted in signoff's netlist, never from the fixture's schematic
     cells = defined_cells(corner["netlist"])
@@ -193,6 +241,12 @@ def production_trim(session, conditions):
     macro.set(code=result.code)
     return macro, result
 
+
+def ran_to_end(time, stop, what):
+    """Refuse a transient that ngspice ended before its stop time."""
+    if len(time) == 0 or not math.isclose(time[-1], stop, rel_tol=1e-9):
+        end = f"{time[-1]:.6g} s" if len(time) else "its start"
+        raise SystemExit(f"{what} stopped at {end}, not at {stop:.6g} s")
 
 def record(path, names, rows):
     """A whitespace table under a header line of names, one row a reading, for plotting."""

@@ -93,6 +93,19 @@ def settling_after(time, value, event, stop, tolerance, window, moving=0.1):
     return settle - event, final
 
 
+
+def spike(time, value, event, span):
+    """Largest excursion from the value at an event, signed, and its charge, over span after the event."""
+    time, value = _waveform(time, value)
+    span = _positive(span, "span")
+    if not time[0] <= event < event + span <= time[-1]:
+        raise ValueError(f"span {event} to {event + span} outside record {time[0]} to {time[-1]}")
+    before = np.interp(event, time, value)
+    inside = (time > event) & (time < event + span)
+    t = np.concatenate(([event], time[inside], [event + span]))
+    deviation = np.concatenate(([before], value[inside], [np.interp(event + span, time, value)])) - before
+    return float(deviation[np.argmax(np.abs(deviation))]), float(np.trapezoid(deviation, t))
+
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 

@@ -10,7 +10,7 @@ import numpy as np
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-ERROR = re.compile(r"error|no such command|aborted", re.IGNORECASE)
+ERROR = re.compile(r"error|no such command|aborted|timestep too small", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
