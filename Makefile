@@ -30,9 +30,11 @@ pytest: setup
 
 test: signoff pytest
 
-# RUN names the run whose record this is, for example "the .ci/run of a clean clone of 1234abc"
+# RUN names the run whose record this is, for example "the .ci/run of a clean clone of 1234abc";
+# LANDED_RECORD and LANDED_RUN, if given, are the landed commit's record and run on the same machine
 cpu-doc:
-	$(PYTHON) -m volbias.runtime doc $(CPU_RECORD) "$(RUN)" $$(nproc) doc/cpu_time.rst
+	$(PYTHON) -m volbias.runtime doc $(CPU_RECORD) "$(RUN)" $$(nproc) doc/cpu_time.rst \
+		$(if $(LANDED_RECORD),$(LANDED_RECORD) "$(LANDED_RUN)")
 
 clean:
 	rm -rf build .pytest_cache

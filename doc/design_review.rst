@@ -3,15 +3,16 @@ Design review findings
 
 The design review of the plan found findings 1 to 16 before any design work, a second
 review of the macro as built and of the plan for the drawn core found findings 17 to 24,
-and a third review of the specification as built and of the plan for the high range and
-the drawn blocks found findings 25 to 33.
+a third review of the specification as built and of the plan for the high range and
+the drawn blocks found findings 25 to 33, and a review of the high range as built found
+findings 34 to 38.
 Each row gives the failing case, the severity, the fix taken and the test or run of this
 project that covers it. Figures in the failing-case column are the reviews' own, from hand
 calculation, the reviewers' test circuits and the first cut's sign-off run, not from the
 design as it now stands. Figures in the fix column of rows 1 to 16 come from the schematic
 in the CI run of commit db24f08 (the first cut), except the leakage of the stacked NMOS
 injector, which comes from a run of the first start-up circuit noted in the design
-failures. Rows 17 to 33 name their own runs.
+failures. Rows 17 to 38 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -315,12 +316,15 @@ failures. Rows 17 to 33 name their own runs.
      - The crossings record predated the model and the solver settings.
      - doc/crossings.rst came from commit 772825a.
      - low
-     - crossings/run.py now runs the high range's benches (range, startup_high) beside
-       the benches that read both ranges. Open: at commit cc8816d the function and range
-       benches stalled at ss_bcs where the trim code steps (design failures, "Transients
-       at ss_bcs stall at a code step"), so doc/crossings.rst still records commit
-       772825a.
-     - make crossings, once the stall is mended.
+     - crossings/run.py runs the high range's benches (range, range_slow_edges,
+       range_stepped_edges, startup_high) beside the benches that read both ranges. make
+       crossings at commit cbf1dde met every row that it judges at the four crossings, the
+       function bench at ss_bcs included. range_slow_edges stopped at all four, as at the
+       sign-off corners, and the start-up at slow_cold with code +31 stopped 2.6 us into
+       its ramp, both with every node NaN in ngspice (design failures, "Slow pin edges
+       stop ngspice" and "Start-up at code +31 stops at slow_cold"); both stay on the
+       pending list with a 'tool:' reason.
+     - make crossings (doc/crossings.rst, commit cbf1dde).
    * - 32
      - The model missed 1.9% at fast_hot.
      - model_agreement was +0.84% (slow_cold), +0.89% (tt) and +1.90% (fast_hot), so a
@@ -339,3 +343,56 @@ failures. Rows 17 to 33 name their own runs.
      - low
      - It says count = code + 32, as the decoder takes it.
      - reading circuits/volbias.spice.
+   * - 34
+     - Transients in which the trim code steps can stop before their end.
+     - With the six trim bits on 100 ns edges, 0 to +31 to -32 to 0, ngspice stopped with a
+       timestep too small at t32 at slow_cold and fast_hot, and with trim0 alone at
+       slow_cold; the crossings of the high range were not recorded.
+     - medium
+     - t32 is only the first node of the matrix: every node is NaN on each retry, because
+       after a rejected step ngspice 45 hands its OSDI devices (every MOS and rhigh of the
+       kit) the last, diverged Newton iterate. The routed decoder and the string alone stop
+       the same way, and the floating bar bodies of the extraction (Magic's rule for every
+       rhigh body) only move the point at which it happens (design failures, "Slow pin
+       edges stop ngspice"). The range and function benches now drive trim0 to trim5 and
+       range_high through 1 kohm from sources with set edges. On 1 ns edges range_switch is
+       met at every corner; on plain 100 ns edges the range bench stops at every sign-off
+       corner, so range_switch_slow_edges stays on the pending list with a 'tool:' reason,
+       and range_switch_stepped_edges, the same edges written in 1 ns pieces, stands in
+       (XXXRUN).
+     - range bench (range_switch), range_slow_edges (range_switch_slow_edges, pending),
+       range_stepped_edges (range_switch_stepped_edges), function bench; make crossings.
+   * - 35
+     - The CI budget was judged on one machine's speed.
+     - The same commit took 93.1 CPU-minutes on one machine of this kind and 191 on
+       another.
+     - low
+     - The CPU time record gives each configuration's time beside the landed commit's,
+       run on the same machine at the same time, with their ratio (XXXCPU).
+     - CPU time record; the review's clean-clone run.
+   * - 36
+     - The untrimmed spare counts lost one count of margin.
+     - untrimmed_mismatch fell from 4 to 3 at slow_cold's worst seed; nominally 5 counts
+       spare at slow_cold against 7 at fast_hot.
+     - low
+     - Belongs to the stage that draws the bank, which centres the string so that both
+       ends keep 6 counts. Nothing of it is built yet.
+     - codes bench (untrimmed, untrimmed_mismatch), once the string is centred.
+   * - 37
+     - A range change puts a spike on every output.
+     - On range_high falling, output 1 peaks at 0.78 to 1.33 uA for well under 1 us; the
+       datasheet gave no figure.
+     - low
+     - The range bench prints the peak and the charge of output 1 against its level over
+       the first microsecond after each range change, and the datasheet's output range
+       section states them at each corner (XXXSPIKE).
+     - range bench (spike_peak_na, spike_charge_fc).
+   * - 38
+     - The kit's resistor mismatch samples are not centred.
+     - The kit draws each rhigh's sheet resistance, width and length deviations with a mean
+       of one standard deviation, so the 30 seeds' untrimmed mean sits 1.2% below the
+       nominal at every corner.
+     - low
+     - Nothing in the design is changed for it. The datasheet states the bias beside the
+       mismatch results, with the shift of the untrimmed mean at each corner (XXXSHIFT).
+     - codes bench with mismatch samples (untrimmed_mismatch).

@@ -485,5 +485,100 @@ small at node t32 of the decoder. Without the off units' source pull-downs it ra
 in 74 s, and with the pull-down tied from the finger sources to the finger drains instead
 of vss in 52 s, but with that change the range bench's run at 0 C at ss_bcs still stopped
 with a timestep too small. The sign-off corners run through; the crossings were not
-recorded again. This stays open: the off units' internal nodes, held only by
-subthreshold currents, are the first suspect for the stiff steps.
+recorded again. The off units' internal nodes, held only by subthreshold currents, were the
+first suspect for the stiff steps; the next group shows that the stop is ngspice's.
+
+With the trim code on the pins instead of the fixture's code voltage, whose rounding walked
+the bus through every code between the two ends within the 1 ns edge, the function bench at
+ss_bcs ran through in ``make crossings`` at commit cbf1dde, and the range bench at ss_bcs
+took about 8 CPU-minutes against about 3.5 at the other crossings.
+
+Trim and range steps on the pins
+================================
+
+The figures of this group come from ngspice 45 batch runs of decks built from the netlists
+and corner headers that ``signoff sim`` hands the benches (extracted core, schematic bank
+and start-up, routed decoder), on the working tree of commit 5d85e1b, and from ``signoff
+sim`` of the range benches on the working tree before commit cbf1dde. Unless an entry says
+otherwise, the trim bits are driven from PWL sources through 1 kohm, a supply ramp of
+10 us is followed by holds of 0.7 ms, and the codes named are stepped in that order.
+
+Slow pin edges stop ngspice
+---------------------------
+
+With the six trim bits on 100 ns edges through the codes 0, +31, -32 and 0, the macro's
+transient stopped with 'Timestep too small; trouble with node xdut.t32' at the step from
++31 to -32 at tt, slow_cold and fast_hot, 30 to 40 ns into the edge. With trim0 alone on
+100 ns edges through 0, +1, 0 and +1 it stopped at slow_cold at the second rise. With 1 ns
+edges both cases ran through.
+
+The node in the message says little. ngspice names the first node that fails its
+convergence test, and t32 is the first node of the matrix, because the first card of the
+decoder's routed netlist drives it. With zero-current sources placed ahead of the circuit
+to put another node first (trim0, trim5, t1, t63, rtop, a node of the string or one inside
+the decoder), the same stop named that node each time. With ``set ngdebug`` ngspice
+reported t32 as NaN on every retry down to a step of 1.25e-18 s, so every node of the
+solution was NaN. At such a step every node with capacitance is held by it, so a retry
+started from the last accepted solution would converge. ngspice instead gives each OSDI
+device, which every MOS and rhigh of the kit is, the last Newton iterate as its previous
+solution in every mode (``prev_solve`` is ``CKTrhsOld`` in ngspice's OSDI load), where its
+built-in devices take their predicted state after a rejected step. One iterate that
+diverges at a large step therefore ends the run.
+
+What was tried, each at slow_cold unless named:
+
+* The core's extraction holds 87 nets, one for each bar of the string with its dummies, that
+  connect only to coupling capacitors and to signoff's 1e15 ohm ties. Magic's extraction
+  rules of the kit make each rhigh body a device tile with a node of its own. The netlist
+  gives that node the body's capacitance (1.0 to 3.9 fF to vss and up to 0.4 fF to each
+  neighbour, line and unit node) and leaves it off the resistor, so every bar drawn by the
+  rhigh PCell extracts this way and the drawing cannot avoid it. With those nets deleted,
+  or with each of their capacitors moved half onto each terminal of its bar, the one-bit
+  case ran through, but the six-bit case still stopped: at the step to +31 with the nets
+  deleted, at the step to -32 with the capacitance moved.
+* The core's schematic in place of its extraction: the six-bit case stopped at slow_cold and
+  ran through at fast_hot. Without the bank it stopped at slow_cold at the step to +31.
+* The routed decoder and the trim_array subcircuit alone, with 20 nA or nothing fed into the
+  string's top and holds of 100 us, stopped at slow_cold and ran through at tt. It ran
+  through with ideal switches (ngspice's sw model) in place of the 1.5/0.13 NMOS, with an
+  ideal decoder of behavioural sources, with every switch's source and drain on vss, with a
+  single MOS switch (line 5, 33 or 40) and the rest on vss, with the 63 units as 1 kohm or
+  10 kohm resistors, and with 1 ns edges. With the units as 100 kohm resistors it stopped,
+  and as 1 Mohm ones it ran.
+* Solver settings, tried only to diagnose: itl4 = 200 stopped at the same point, so the
+  Newton loop is not short of iterations, and looser charge or current tolerances let some
+  of these cases through and not others.
+* The same 100 ns edges written as 100 pieces of 1 ns, so that ngspice's breakpoints hold
+  its steps to 1 ns along each edge: the six-bit case ran through at tt, slow_cold and
+  fast_hot, and the one-bit case at slow_cold.
+
+Cause: the stop needs the decoder's lines switching onto the string's switches, whose
+sources and drains sit on the string's high-impedance nodes, and a time step long enough
+to cross the decoder's input threshold in one go. Which cases stop then varies with
+small changes of the circuit, as the string's resistance shows, because what decides it
+is whether one Newton iterate diverges. The floating bar bodies, the off units' pull-downs
+and the core's extraction only move the point at which it happens. Once an iterate has
+diverged, ngspice cannot recover, which is a fault of the simulator rather than of the
+macro.
+
+Fix: none in the design. The range and function benches now drive trim0 to trim5 and
+range_high from PWL sources through 1 kohm in place of the fixture's code voltage. On 1 ns
+edges the range bench runs at every corner (range_switch). On plain 100 ns edges it stops
+at tt, slow_cold and fast_hot (range_slow_edges), so range_switch_slow_edges stays on the
+pending list with a reason that starts with 'tool:', and range_stepped_edges, the same
+edges in 1 ns pieces, stands in for it (range_switch_stepped_edges). The bodies' capacitance
+stays where the extraction puts it, 1 to 4 fF a bar that belongs on the bar's terminals.
+
+Start-up at code +31 stops at slow_cold
+---------------------------------------
+
+In ``make crossings`` at commit cbf1dde the start-up bench with the trim code at +31 stopped
+at slow_cold 2.6 us into the 10 us supply ramp, with 'Timestep too small; trouble with node
+xdut.t32'. With ``set ngdebug`` the same deck reported t32 as NaN on every retry, as in the
+entry above: the decoder and the string pass through their undefined states while vdd is
+near 0.3 V, one Newton iterate diverges, and ngspice cannot leave it. With the core's
+schematic it stopped 1.6 us into the ramp. At commit 772825a, before the high range, the
+same case settled in 291 us. At code -32, and at fast_hot with either code, the start-up met
+its rows. The start-up itself is not in doubt
+here, because the same run at code +31 and fast_hot settled in 189 us, but this case cannot
+be simulated, so it stays on the pending list with a reason that starts with 'tool:'.

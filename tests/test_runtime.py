@@ -56,3 +56,37 @@ def test_missing_record_raises(tmp_path):
 def test_label_with_space_raises(tmp_path):
     with pytest.raises(ValueError):
         runtime.append(tmp_path / "record.tsv", "two words", 0, 1.0, 1.0)
+
+
+def write_record(path, rows):
+    for label, cpu, wall in rows:
+        runtime.append(path, label, 0, cpu, wall)
+    return runtime.read(path)
+
+
+def test_compared_gives_each_ratio_and_the_total(tmp_path):
+    steps = write_record(tmp_path / "run.tsv", [("core", 120.0, 60.0), ("volbias", 6000.0, 1200.0)])
+    base = write_record(tmp_path / "landed.tsv", [("volbias", 3000.0, 600.0), ("core", 240.0, 60.0)])
+    text = runtime.compared(steps, base)
+    assert "   * - core\n     - 2.0\n     - 1.0\n     - 0\n     - 4.0\n     - 1.0\n     - 0.50\n" in text
+    assert "   * - volbias\n     - 100.0\n     - 20.0\n     - 0\n     - 50.0\n     - 10.0\n     - 2.00\n" in text
+    assert "   * - all\n     - 102.0\n     - 21.0\n     -\n     - 54.0\n     - 11.0\n     - 1.89\n" in text
+
+
+@pytest.mark.parametrize("landed", [[("core", 120.0, 60.0)], [("core", 120.0, 60.0), ("model", 1.0, 1.0)],
+                                    [("core", 0.0, 60.0), ("volbias", 3000.0, 600.0)]])
+def test_compared_refuses_records_that_do_not_match(tmp_path, landed):
+    steps = write_record(tmp_path / "run.tsv", [("core", 120.0, 60.0), ("volbias", 6000.0, 1200.0)])
+    base = write_record(tmp_path / "landed.tsv", landed)
+    with pytest.raises(ValueError):
+        runtime.compared(steps, base)
+
+
+def test_doc_beside_the_landed_run(tmp_path):
+    write_record(tmp_path / "run.tsv", [("core", 120.0, 60.0)])
+    write_record(tmp_path / "landed.tsv", [("core", 60.0, 30.0)])
+    output = tmp_path / "cpu_time.rst"
+    assert runtime.main(["doc", str(tmp_path / "run.tsv"), "this run", "8", str(output),
+                         str(tmp_path / "landed.tsv"), "the landed run"]) == 0
+    text = output.read_text()
+    assert "this run" in text and "the landed run" in text and "     - 2.00\n" in text

@@ -248,6 +248,7 @@ def ran_to_end(time, stop, what):
         end = f"{time[-1]:.6g} s" if len(time) else "its start"
         raise SystemExit(f"{what} stopped at {end}, not at {stop:.6g} s")
 
+
 def record(path, names, rows):
     """A whitespace table under a header line of names, one row a reading, for plotting."""
     lines = [" ".join(names)]

@@ -17,6 +17,12 @@ that machine, and the decoder synthesis and the layout build are left out of bot
 
 """
 
+BESIDE = """The landed commit's steps ran beside them on the same machine, as {base},
+and the ratio is this run's CPU time over the landed commit's. Machines of this kind differ
+in speed, so the ratio, not the absolute time, judges what a change costs.
+
+"""
+
 
 def measure(command):
     """Run a command, and return its exit status, its processes' CPU seconds and its wall seconds."""
@@ -69,6 +75,36 @@ def table(steps):
     return "\n".join(lines) + "\n"
 
 
+def compared(steps, base):
+    """The table of one run beside the landed commit's run of the same steps, with the ratio of CPU time."""
+    labels = [step[0] for step in steps]
+    if sorted(labels) != sorted(step[0] for step in base) or len(set(labels)) != len(labels):
+        raise ValueError(f"the two records hold different steps: {labels} against {[step[0] for step in base]}")
+    landed = {step[0]: step for step in base}
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Step",
+        "     - CPU time (min)",
+        "     - Wall time (min)",
+        "     - Exit status",
+        "     - Landed CPU time (min)",
+        "     - Landed wall time (min)",
+        "     - CPU ratio",
+    ]
+    rows = [(label, cpu, wall, status, *landed[label][1:3]) for label, cpu, wall, status in steps]
+    total = ("all", sum(row[1] for row in rows), sum(row[2] for row in rows), None,
+             sum(row[4] for row in rows), sum(row[5] for row in rows))
+    for label, cpu, wall, status, base_cpu, base_wall in rows + [total]:
+        if base_cpu <= 0:
+            raise ValueError(f"the landed commit's {label} took no CPU time")
+        lines += [f"   * - {label}", f"     - {cpu / 60:.1f}", f"     - {wall / 60:.1f}",
+                  f"     - {'' if status is None else status}".rstrip(), f"     - {base_cpu / 60:.1f}",
+                  f"     - {base_wall / 60:.1f}", f"     - {cpu / base_cpu:.2f}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments):
     if len(arguments) >= 4 and arguments[0] == "run" and arguments[3] == "--":
         record, label, command = arguments[1], arguments[2], arguments[4:]
@@ -81,8 +117,13 @@ def main(arguments):
         record, run, cores, output = arguments[1:]
         Path(output).write_text(HEADER.format(run=run, cores=int(cores)) + table(read(record)))
         return 0
+    if len(arguments) == 7 and arguments[0] == "doc":
+        record, run, cores, output, base_record, base_run = arguments[1:]
+        text = HEADER.format(run=run, cores=int(cores)) + BESIDE.format(base=base_run)
+        Path(output).write_text(text + compared(read(record), read(base_record)))
+        return 0
     raise SystemExit("usage: python3 -m volbias.runtime run RECORD LABEL -- COMMAND ...\n"
-                     "       python3 -m volbias.runtime doc RECORD RUN CORES OUTPUT")
+                     "       python3 -m volbias.runtime doc RECORD RUN CORES OUTPUT [LANDED_RECORD LANDED_RUN]")
 
 
 if __name__ == "__main__":
