@@ -58,16 +58,15 @@ def read(record):
     return steps
 
 
+COLUMNS = ("Step", "CPU time (min)", "Wall time (min)", "Exit status")
+
+
+def _header(columns):
+    return [".. list-table::", "   :header-rows: 1", "", f"   * - {columns[0]}"] + [f"     - {name}" for name in columns[1:]]
+
+
 def table(steps):
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Step",
-        "     - CPU time (min)",
-        "     - Wall time (min)",
-        "     - Exit status",
-    ]
+    lines = _header(COLUMNS)
     for label, cpu, wall, status in steps:
         lines += [f"   * - {label}", f"     - {cpu / 60:.1f}", f"     - {wall / 60:.1f}", f"     - {status}"]
     lines += ["   * - all", f"     - {sum(step[1] for step in steps) / 60:.1f}",
@@ -81,18 +80,7 @@ def compared(steps, base):
     if sorted(labels) != sorted(step[0] for step in base) or len(set(labels)) != len(labels):
         raise ValueError(f"the two records hold different steps: {labels} against {[step[0] for step in base]}")
     landed = {step[0]: step for step in base}
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Step",
-        "     - CPU time (min)",
-        "     - Wall time (min)",
-        "     - Exit status",
-        "     - Landed CPU time (min)",
-        "     - Landed wall time (min)",
-        "     - CPU ratio",
-    ]
+    lines = _header(COLUMNS + ("Landed CPU time (min)", "Landed wall time (min)", "CPU ratio"))
     rows = [(label, cpu, wall, status, *landed[label][1:3]) for label, cpu, wall, status in steps]
     total = ("all", sum(row[1] for row in rows), sum(row[2] for row in rows), None,
              sum(row[4] for row in rows), sum(row[5] for row in rows))
