@@ -117,14 +117,16 @@ the complementary lines range_on and range_off; after reset range_on is low and 
 high.
 
 The range bench (benches/range.py) runs the macro at each corner's supply and temperature
-with a 10 us supply ramp, toggles range_high while it runs, and prints the time that output
-1 takes to settle within 5% of its final value after each change: at the reset code, at the
-code that the production trim keeps, and for that part read at 0 C. Going down from 100 nA,
-the bank's vbn (the ten 1.75/200 gates, about 40 pF effective by the estimate of Design
-review of the plan, finding 27) discharges through the reference's own 20 nA, which sets
-the longer of the two directions. Figures from the range bench in the .ci/run of a clean
-clone of commit cc8816d with an empty HOME, with the core extracted from its layout and the
-bank, the start-up and the routed decoder simulated from their netlists.
+with a 10 us supply ramp, and drives trim0 to trim5 and range_high through 1 kohm from
+sources with 1 ns edges, as a trim register does. It toggles range_high while the macro
+runs and prints the time that output 1 takes to settle within 5% of its final value after
+each change: at the reset code, at the code that the production trim keeps, and for that
+part read at 0 C. Going down from 100 nA, the bank's vbn (the ten 1.75/200 gates, about 40
+pF effective by the estimate of Design review of the plan, finding 27) discharges through
+the reference's own 20 nA, which sets the longer of the two directions. Figures from the
+range bench in the .ci/run of a clean clone of commit 89a4d21 with an empty HOME, with the
+core extracted from its layout and the bank, the start-up and the routed decoder simulated
+from their netlists.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +160,41 @@ bank, the start-up and the routed decoder simulated from their netlists.
      - 187
      - 184
 
+A range change puts a short spike on the outputs. The bench reads output 1 against its
+level at the edge over the first microsecond after each change, on the simulator's own time
+points. The peak is the largest excursion and the
+charge is the integral of the excursion over that microsecond. An integrator can judge it
+against the load's own capacitance: 3.3 fC moves 1 pF by 3.3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spike on output 1, 1 ns edges
+     - tt
+     - slow_cold
+     - fast_hot
+   * - range_high falling, peak (nA)
+     - +923 to +1005
+     - +614 to +696
+     - +986 to +1415
+   * - range_high falling, charge (fC)
+     - +3.0 to +3.3
+     - +2.6 to +3.2
+     - +2.5 to +2.9
+   * - range_high rising, peak (nA)
+     - +8.9 to +9.8
+     - +9.6 to +9.8
+     - +9.1 to +10.6
+   * - range_high rising, charge (fC)
+     - -1.5 to -0.8
+     - -0.5 to -0.1
+     - -4.2 to -1.0
+
+Each range is the spread over the reset code, the trimmed code and the part read at 0 C
+(at slow_cold the first two, because that corner is itself at 0 C). With 100 ns edges the
+falling spike peaks at only 193 to 300 nA with about the same charge, 2.4 to 3.2 fC
+(range_stepped_edges, below).
+
 The same bench steps the trim code while the macro runs and prints the time that output 1
 takes to settle within 1% of its final value: the wait that a tester needs between a step of
 the production trim and its reading.
@@ -182,10 +219,22 @@ the production trim and its reading.
      - 350
      - 260
 
+A trim register far from the macro can drive the pins with slower edges. ngspice 45 cannot
+finish the same run with the pins on plain 100 ns edges: at every corner the transient stops
+with a timestep too small, because one Newton iterate diverges at a long step and ngspice
+does not return its OSDI devices to the last accepted solution (Design failures, "Slow pin
+edges stop ngspice"). The row range_switch_slow_edges therefore stays open with a reason
+that starts with 'tool:'. In its place the bench range_stepped_edges writes each 100 ns edge
+as 100 pieces of 1 ns, so that the simulator steps along it, and runs the same sequence. In
+the same .ci/run its range changes settled within 5% in 79 to 212 us and its code steps
+within 1% in 65 to 69 us for one code and in at most 525 us across the range, within 0.2 us
+of the figures above at every corner. A tester therefore waits 70 us after a step of one
+code and 530 us after a step across the range, whichever edges drive the pins.
+
 .. figure:: img/range_change.png
 
    Trimmed output 1 at each corner as range_high rises and falls while the macro runs
-   (range bench, .ci/run of commit cc8816d).
+   (range bench, 1 ns edges, .ci/run of commit 89a4d21).
 
 The off units' leakage and the gate loads on vbp and vbn, from the model bench's block
 simulations in the same run (the model's own deck, every device at its intended size from
@@ -221,10 +270,15 @@ Performance
 Every figure below is from a simulation of the whole macro at the three corners of the
 specification, tt (1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, wcs passives) and fast_hot
 (ff, 1.3 V, 70 C, bcs passives), with 30 fixed seeds where a row has samples. It comes
-from the ``signoff run`` of the .ci/run of a clean clone of commit cc8816d with an empty HOME, in which the core is extracted from its layout
-(capacitance only) and the start-up, the bank and the routed decoder are simulated from
-their netlists, with the four high-range copy units present and off in the low range.
-That run ended in SIGNOFF PASS for both configurations, with the three undrawn blocks on the pending list. The earlier comparison of the extracted core with its
+from the ``signoff run`` of the .ci/run of a clean clone of commit 89a4d21 with an empty
+HOME, in which the core is extracted from its layout (capacitance only) and the start-up,
+the bank and the routed decoder are simulated from their netlists, with the four high-range
+copy units present and off in the low range. That run ended in SIGNOFF PASS for the core's
+configuration and in SIGNOFF OPEN for the macro's, whose one failing row,
+range_switch_slow_edges, stands on the pending list with a 'tool:' reason beside the three
+undrawn blocks. Every row that the landed commit 5d85e1b judges gave the same figure in its
+.ci/run made beside this one on the same machine, except function and range_switch, which
+moved by under 0.001 percentage point and 0.01 us with the pins driven from sources. The earlier comparison of the extracted core with its
 schematic (commit a2f2b7b) was not made again. Ranges run from the least to the greatest
 value over corners and seeds. The model rows come from the model (volbias/model.py)
 against the transistors, and the decoder rows from the stock OpenROAD flow and Icarus.
@@ -335,6 +389,15 @@ Low range (range_high = 0), the specification's rows:
      - 0.40 mV
      - fast_hot
 
+The kit's resistor mismatch library draws each rhigh resistor's deviations of sheet
+resistance, width and length as normal variables whose mean is one standard deviation,
+where the MOS deviations are centred on zero. Every unit of a mismatch sample therefore sits
+about one local sigma off its nominal value, and the untrimmed output 1 of the 30 seeds has
+its mean 1.23% below the nominal run at tt, 1.21% at slow_cold and 1.26% at fast_hot (codes
+bench of the same .ci/run, standard error 0.16 to 0.23%), with a spread of 1.06, 1.25 and 0.89% (one sigma).
+This is a property of the kit's models and nothing in the design is changed for it. The
+mismatch rows above include it, and the trim removes it from the trimmed rows.
+
 High range (range_high = 1), the project's own rows, trimmed in the low range as
 production does:
 
@@ -361,7 +424,15 @@ production does:
      - -25 to 35%
      - -14.9 to +26.8%
      - slow_cold
-   * - range_switch
+   * - range_switch (1 ns edges)
+     - at most 500 us
+     - 79 to 212 us
+     - slow_cold, reset code, 1 to 0
+   * - range_switch_slow_edges (100 ns edges)
+     - at most 500 us
+     - not simulated: ngspice stops (pending, 'tool:')
+     - every corner
+   * - range_switch_stepped_edges (100 ns edges in 1 ns pieces)
      - at most 500 us
      - 79 to 212 us
      - slow_cold, reset code, 1 to 0
@@ -416,7 +487,7 @@ Curves
 ======
 
 The plots are drawn by ``make plots`` (volbias/plots.py) from the run folders of the
-.ci/run of a clean clone of commit cc8816d, extracted core, low range unless a caption says
+.ci/run of a clean clone of commit 89a4d21, extracted core, low range unless a caption says
 otherwise. The curve of a range change is in the section on the output range.
 
 .. figure:: img/drift.png
@@ -711,7 +782,7 @@ Verification
 ============
 
 Planted faults are applied to a copy of the project by signoff, and each was caught in the
-.ci/run of commit cc8816d.
+.ci/run of commit 89a4d21, with the same figures as in the .ci/run of commit cc8816d.
 
 .. list-table::
    :header-rows: 1
@@ -732,15 +803,13 @@ Planted faults are applied to a copy of the project by signoff, and each was cau
      - lvs and core_trim_step in signoff/core.toml
      - unit lengths differ in LVS, step 4.96% at fast_hot
 
-The whole .ci/run of commit cc8816d took 183.6 CPU-minutes, 30.3 minutes on 8 cores by the
-runtime record (doc/cpu_time.rst gives each configuration), and 185.1 CPU-minutes and 31.7
-minutes under /usr/bin/time. That is over the aim of 150 CPU-minutes and 30 minutes. The
-codes bench's 93 runs took about 82 s each by their run folders' times in the .ci/run of
-commit 0b7fb48, against 33 to 43 s of CPU recorded for the landed macro. The deck of the
-landed macro (commit 2122b44), run on this machine beside that .ci/run, took 96 s of CPU
-for the same sweep at slow_cold with 11,251 iterations, and the deck with the high range 78
-s with 8,225, so the longer runs come from the machine's speed during these runs rather
-than from the high range. A later clean-clone run of commit cbb4556, which changed only
-documents and the plot of the range change, ended in SIGNOFF PASS for both configurations
-and took 191.2 CPU-minutes and 31.0 minutes under /usr/bin/time with nothing else running,
-so the aim is not met and stays open.
+Machines of this kind differ in speed by up to two times, so the cost of a change is judged
+by its ratio to the landed commit's, run side by side on one machine. The .ci/run of a clean
+clone of commit 89a4d21 and that of the landed commit 5d85e1b were started together on one
+machine with 8 cores. They took 136.1 and 123.8 CPU-minutes by the runtime record (137.0
+and 124.8 under /usr/bin/time), a ratio of 1.10, and 35.5 and 35.2 minutes each while
+sharing the cores (the CPU time record gives each configuration). The only benches added
+are the two that run the range bench on 100 ns edges. The review's own clean-clone run of
+5d85e1b took 93.1 CPU-minutes and 16.7 minutes, so at that ratio this commit would take
+about 102 CPU-minutes and 18 minutes on the review's machine, an estimate inside the budget
+of 150 CPU-minutes and 30 minutes until that run is made.

@@ -324,7 +324,7 @@ failures. Rows 17 to 38 name their own runs.
        its ramp, both with every node NaN in ngspice (design failures, "Slow pin edges
        stop ngspice" and "Start-up at code +31 stops at slow_cold"); both stay on the
        pending list with a 'tool:' reason.
-     - make crossings (doc/crossings.rst, commit cbf1dde).
+     - make crossings (the Crossings document, commit cbf1dde).
    * - 32
      - The model missed 1.9% at fast_hot.
      - model_agreement was +0.84% (slow_cold), +0.89% (tt) and +1.90% (fast_hot), so a
@@ -359,7 +359,8 @@ failures. Rows 17 to 38 name their own runs.
        met at every corner; on plain 100 ns edges the range bench stops at every sign-off
        corner, so range_switch_slow_edges stays on the pending list with a 'tool:' reason,
        and range_switch_stepped_edges, the same edges written in 1 ns pieces, stands in
-       (XXXRUN).
+       (.ci/run of a clean clone of commit 89a4d21: range_switch 79 to 212 us,
+       range_switch_stepped_edges 79 to 212 us).
      - range bench (range_switch), range_slow_edges (range_switch_slow_edges, pending),
        range_stepped_edges (range_switch_stepped_edges), function bench; make crossings.
    * - 35
@@ -368,7 +369,8 @@ failures. Rows 17 to 38 name their own runs.
        another.
      - low
      - The CPU time record gives each configuration's time beside the landed commit's,
-       run on the same machine at the same time, with their ratio (XXXCPU).
+       run on the same machine at the same time, with their ratio: 136.1 against 123.8
+       CPU-minutes for commit 89a4d21 against 5d85e1b, a ratio of 1.10.
      - CPU time record; the review's clean-clone run.
    * - 36
      - The untrimmed spare counts lost one count of margin.
@@ -385,7 +387,9 @@ failures. Rows 17 to 38 name their own runs.
      - low
      - The range bench prints the peak and the charge of output 1 against its level over
        the first microsecond after each range change, and the datasheet's output range
-       section states them at each corner (XXXSPIKE).
+       section states them at each corner: 0.61 to 1.42 uA and 2.5 to 3.3 fC on falling,
+       8.9 to 10.6 nA and -0.1 to -4.2 fC on rising, with 1 ns edges (.ci/run of commit
+       89a4d21).
      - range bench (spike_peak_na, spike_charge_fc).
    * - 38
      - The kit's resistor mismatch samples are not centred.
@@ -394,5 +398,6 @@ failures. Rows 17 to 38 name their own runs.
        nominal at every corner.
      - low
      - Nothing in the design is changed for it. The datasheet states the bias beside the
-       mismatch results, with the shift of the untrimmed mean at each corner (XXXSHIFT).
+       mismatch results, with the shift of the untrimmed mean at each corner: -1.23% at tt,
+       -1.21% at slow_cold and -1.26% at fast_hot (.ci/run of commit 89a4d21).
      - codes bench with mismatch samples (untrimmed_mismatch).

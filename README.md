@@ -69,11 +69,14 @@ complementary lines range_on and range_off; after reset range_on is low.
 ![output 1 over a range change](doc/img/range_change.png)
 
 Output 1 at each corner as range_high rises and falls while the macro runs, at the code
-that the production trim keeps (range bench, .ci/run of a clean clone of commit cc8816d,
-with the core extracted from its layout and the bank, start-up and routed decoder simulated
-from their netlists).
+that the production trim keeps, with the trim and range pins driven through 1 kohm on 1 ns
+edges (range bench, .ci/run of a clean clone of commit 89a4d21, with the core extracted
+from its layout and the bank, start-up and routed decoder simulated from their netlists).
 Going up it settles within 5% in 79 to 100 us, going down in 170 to 212 us, because the
-bank's gate capacitance on vbn then discharges through the reference's own 20 nA.
+bank's gate capacitance on vbn then discharges through the reference's own 20 nA. On
+range_high falling, output 1 carries a spike of 0.6 to 1.4 uA peak and 2.5 to 3.3 fC for
+well under a microsecond; on rising, one of about 10 nA peak and -0.1 to -4.2 fC
+(datasheet, Output range).
 
 ## Layout
 
@@ -92,12 +95,15 @@ beside the 50 by 50 um MIM; the PMOS cascodes and the interdigitated PMOS mirror
 ## Results
 
 The figures below come from the `signoff run` that `.ci/run` made on a clean clone of
-commit cc8816d with an empty HOME, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.1 V,
+commit 89a4d21 with an empty HOME, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.1 V,
 0 C, wcs passives) and fast_hot (ff, 1.3 V, 70 C, bcs passives), with 30 fixed seeds where
 a row has samples. The core is extracted from its layout (capacitance only), and the
 start-up, the bank and the routed decoder are simulated from their netlists. Its verdict
-was SIGNOFF PASS for both configurations, with the three blocks not yet drawn on the
-pending list. Ranges run from the least to the greatest value over the corners and seeds,
+was SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, whose one failing row,
+range_switch_slow_edges, stands on the pending list with a 'tool:' reason beside the three
+blocks not yet drawn. Every row of the landed commit 5d85e1b gave the same figure in its own
+.ci/run made beside this one, but for changes under 0.01 us in range_switch and under
+0.001 percentage point in function. Ranges run from the least to the greatest value over the corners and seeds,
 and the last column names where the worst figure fell. Rows marked model come from the
 error model against the transistors, and rows marked flow from the stock OpenROAD flow.
 doc/datasheet.rst gives the model's terms, the yield of both ranges, the noise by block,
@@ -142,7 +148,9 @@ trim keeps:
 | high_range_compliance | at most 1% | 0.17 to 0.31% | fast_hot, 27 C |
 | high_range_mismatch (out2 to out4) | sigma below 1% | 0.33, 0.33, 0.27% | tt, 30 seeds |
 | high_range_drift | -25 to 35% | -14.9 to +26.8% | slow_cold |
-| range_switch | at most 500 us | 79 to 212 us | slow_cold, reset code, 1 to 0 |
+| range_switch (pins on 1 ns edges) | at most 500 us | 79 to 212 us | slow_cold, reset code, 1 to 0 |
+| range_switch_slow_edges (100 ns edges) | at most 500 us | not simulated: ngspice stops (pending, 'tool:') | every corner |
+| range_switch_stepped_edges (100 ns edges in 1 ns pieces, stands in) | at most 500 us | 79 to 212 us | slow_cold, reset code, 1 to 0 |
 | high_range_startup | at most 1000 us | 88 to 235 us | slow_cold |
 | high_range_supply | at most 200 nA | 183.9 nA | tt, code +4 |
 | model_agreement_high (model) | within 3% | +0.01 to +0.39% | slow_cold |
@@ -150,13 +158,35 @@ trim keeps:
 The untrimmed output sits 5 codes from the top end at slow_cold and 7 from the bottom end
 at fast_hot (the codes bench prints both ends). In the model, all 1000 model dies met every
 row that the model judges, in both ranges. Output 1 settles within 1% in 66 to 69 us after
-a step of one trim code and in at most 525 us after a step across the whole range (range
-bench), which is the wait a tester needs between a step of the production trim and its
-reading.
+a step of one trim code and in at most 525 us after a step across the whole range, on 1 ns
+edges and on 100 ns edges written in 1 ns pieces alike (range and range_stepped_edges
+benches), so a tester waits 70 us between a step of the production trim and its reading,
+and 530 us after a step across the range.
+
+With the trim and range pins on plain 100 ns edges, ngspice 45 stops the range bench with
+a timestep too small at every corner. The node that it names, t32, is only the first node
+of the matrix: every node is NaN on each retry, because after a rejected time step ngspice
+gives its OSDI devices (every MOS and rhigh of the kit) the last, diverged Newton iterate
+instead of the last accepted solution. The routed decoder and the trim string alone stop
+the same way, with no core, bank or extraction, and the floating bar bodies of the core's
+extraction, which Magic's rules make for every rhigh bar, only move the point where it
+happens. The row stays open with a 'tool:' reason, and the same edges written in 1 ns
+pieces stand in (Design failures, "Slow pin edges stop ngspice").
+
+The kit draws the rhigh mismatch deviations with a mean of one standard deviation, so the
+30 seeds' untrimmed mean sits 1.21 to 1.26% below the nominal run at every corner (codes
+bench); the datasheet states it beside the mismatch results.
 
 The drawn core has its own configuration, signoff/core.toml, which judges the extracted
 core alone at the three corners and at the four crossings of doc/crossings.rst. In the
 same CI run it ended in SIGNOFF PASS.
+
+`make crossings` at commit cbf1dde (Crossings) ran every block's bench at the four
+crossings with both ranges and met every row that it judges there, the function bench at
+ss_bcs included. The range bench on plain 100 ns edges stopped at all four, as at the
+sign-off corners, and the start-up at slow_cold with the code at +31 stopped 2.6 us into
+its supply ramp with the same NaN in ngspice; it stays on the pending list with a 'tool:'
+reason.
 
 | Check or row | Limit | Result |
 |---|---|---|
@@ -170,15 +200,13 @@ same CI run it ended in SIGNOFF PASS.
 Every planted fault was caught in that run: trim_line_swapped by trim_step (2.84% at
 fast_hot) and core_trim_step, decoder_off_by_one by decoder_bench (506 failures),
 bank_copy_slip, a 3.4/200 reference, by model_agreement (-3.16% at tt) and
-reversed_unit_lengths by LVS and core_trim_step. The whole `.ci/run` took 185.1
-CPU-minutes and 31.7 minutes on 8 cores under /usr/bin/time (183.6 and 30.3 by the runtime
-record, doc/cpu_time.rst), over the aim of 150 CPU-minutes and 30 minutes; the datasheet's
-section on verification gives what was measured of the machine's speed in those hours.
-A later clean-clone run of commit cbb4556, which changed only documents and the plot of the
-range change, ended in SIGNOFF PASS for both configurations, with 403 tests passed, and
-took 191.2 CPU-minutes and 31.0 minutes under /usr/bin/time on an otherwise idle machine,
-so the aim is not met. The make crossings run of the high range stalled at ss_bcs and is
-not recorded yet (doc/failures.rst).
+reversed_unit_lengths by LVS and core_trim_step, and 433 tests passed. Its cost is judged
+against the landed commit's, run beside it: the two .ci/run of clean clones of 89a4d21 and
+5d85e1b, started together on one machine with 8 cores, took 136.1 and 123.8 CPU-minutes by
+the runtime record (CPU time), a ratio of 1.10, and 35.5 and 35.2 minutes while
+sharing the cores. At that ratio the review's clean-clone run of 5d85e1b (93.1 CPU-minutes,
+16.7 minutes) puts this commit at about 102 CPU-minutes and 18 minutes, inside the budget
+of 150 CPU-minutes and 30 minutes.
 
 ## Use
 
@@ -186,8 +214,10 @@ The project needs the `signoff` command of this machine kind, which judges every
 at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 The pending list holds the three blocks whose locked limits have no configuration yet
-(mirror_bank, startup and macro, not yet drawn), and both configurations end in SIGNOFF
-PASS.
+(mirror_bank, startup and macro, not yet drawn) and two cases that ngspice cannot simulate,
+each with a reason that starts with 'tool:': range_switch_slow_edges, which makes the
+macro's configuration end in SIGNOFF OPEN, and the start-up at slow_cold with code +31 from
+make crossings. The core's configuration ends in SIGNOFF PASS.
 
 On a fresh machine of this kind two commands do all the set-up:
 
