@@ -556,10 +556,10 @@ Cause: the stop needs the decoder's lines switching onto the string's switches, 
 sources and drains sit on the string's high-impedance nodes, and a time step long enough
 to cross the decoder's input threshold in one go. Which cases stop then varies with
 small changes of the circuit, as the string's resistance shows, because what decides it
-is whether one Newton iterate diverges. The floating bar bodies, the off units' pull-downs
-and the core's extraction only move the point at which it happens. Once an iterate has
-diverged, ngspice cannot recover, which is a fault of the simulator rather than of the
-macro.
+is whether one Newton iterate diverges. The floating bar bodies and the core's extraction
+only move the point at which it happens, as the off units' source pull-downs did in the
+review's own runs (Design review of the plan, finding 34). Once an iterate has diverged,
+ngspice cannot recover, which is a fault of the simulator rather than of the macro.
 
 Fix: none in the design. The range and function benches now drive trim0 to trim5 and
 range_high from PWL sources through 1 kohm in place of the fixture's code voltage. On 1 ns
@@ -575,10 +575,9 @@ Start-up at code +31 stops at slow_cold
 In ``make crossings`` at commit cbf1dde the start-up bench with the trim code at +31 stopped
 at slow_cold 2.6 us into the 10 us supply ramp, with 'Timestep too small; trouble with node
 xdut.t32'. With ``set ngdebug`` the same deck reported t32 as NaN on every retry, as in the
-entry above: the decoder and the string pass through their undefined states while vdd is
-near 0.3 V, one Newton iterate diverges, and ngspice cannot leave it. With the core's
-schematic it stopped 1.6 us into the ramp. At commit 772825a, before the high range, the
-same case settled in 291 us. At code -32, and at fast_hot with either code, the start-up met
-its rows. The start-up itself is not in doubt
-here, because the same run at code +31 and fast_hot settled in 189 us, but this case cannot
-be simulated, so it stays on the pending list with a reason that starts with 'tool:'.
+entry above, so one Newton iterate diverged while vdd was near 0.3 V and ngspice could not
+leave it. With the core's schematic it stopped 1.6 us into the ramp. At commit 772825a,
+before the high range, the same case settled in 291 us. At code -32, and at fast_hot with
+either code, the start-up met its rows. The run stops before the core could start, so it
+says nothing of the start-up circuit, but the case cannot be simulated, and it stays on the
+pending list with a reason that starts with 'tool:'.
