@@ -812,4 +812,8 @@ sharing the cores (the CPU time record gives each configuration). The only bench
 are the two that run the range bench on 100 ns edges. The review's own clean-clone run of
 5d85e1b took 93.1 CPU-minutes and 16.7 minutes, so at that ratio this commit would take
 about 102 CPU-minutes and 18 minutes on the review's machine, an estimate inside the budget
-of 150 CPU-minutes and 30 minutes until that run is made.
+of 150 CPU-minutes and 30 minutes until that run is made. A later .ci/run of a clean clone
+of commit 24409a0, whose changes after 89a4d21 are documents and the reasons of the pending
+list, ran alone on the same machine: SIGNOFF PASS for the core and SIGNOFF OPEN for the macro
+with the same open row, 433 tests passed, in 122.2 CPU-minutes and 19.2 minutes under
+/usr/bin/time, so sharing the cores also raised the CPU time of both runs above.

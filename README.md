@@ -206,7 +206,9 @@ against the landed commit's, run beside it: the two .ci/run of clean clones of 8
 the runtime record (CPU time), a ratio of 1.10, and 35.5 and 35.2 minutes while
 sharing the cores. At that ratio the review's clean-clone run of 5d85e1b (93.1 CPU-minutes,
 16.7 minutes) puts this commit at about 102 CPU-minutes and 18 minutes, inside the budget
-of 150 CPU-minutes and 30 minutes.
+of 150 CPU-minutes and 30 minutes. A later clean-clone run of commit 24409a0 (documents and
+pending reasons changed since 89a4d21) alone on the same machine ended the same way, with
+433 tests passed, in 122.2 CPU-minutes and 19.2 minutes under /usr/bin/time.
 
 ## Use
 
