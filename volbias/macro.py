@@ -91,7 +91,7 @@ def pin_waveforms(steps, vdd, edge, ramp, pieces=1):
     return sources
 
 
-def deck(corner, supply, code=RESET_CODE, nodeset="", static=False, range_high=None, pins=None):
+def deck(corner, supply, code=RESET_CODE, nodeset="", static=False, pins=None):
     """A deck of the whole macro; static decks hold no coupling capacitors, which no DC solution sees.
 
     pins, from pin_waveforms, drives trim0 to trim5 and range_high in place of the code and range voltages.
@@ -99,11 +99,6 @@ def deck(corner, supply, code=RESET_CODE, nodeset="", static=False, range_high=N
     fixture = FIXTURE.read_text()
     if CODE_SOURCE not in fixture:
         raise NgspiceError(f"{FIXTURE} has no line '{CODE_SOURCE}'")
-    range_source = "vrange range 0 0"
-    if range_high is not None:
-        if range_source not in fixture:
-            raise NgspiceError(f"{FIXTURE} has no line '{range_source}'")
-        fixture = fixture.replace(range_source, f"vrange range 0 {range_high}")
     if pins is not None:
         if len(pins) != len(PIN_SOURCES):
             raise ValueError(f"{len(pins)} pin sources, not {len(PIN_SOURCES)}")

@@ -93,7 +93,6 @@ def settling_after(time, value, event, stop, tolerance, window, moving=0.1):
     return settle - event, final
 
 
-
 def spike(time, value, event, span):
     """Largest excursion from the value at an event, signed, and its charge, over span after the event."""
     time, value = _waveform(time, value)
@@ -105,6 +104,7 @@ def spike(time, value, event, span):
     t = np.concatenate(([event], time[inside], [event + span]))
     deviation = np.concatenate(([before], value[inside], [np.interp(event + span, time, value)])) - before
     return float(deviation[np.argmax(np.abs(deviation))]), float(np.trapezoid(deviation, t))
+
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
