@@ -359,7 +359,7 @@ failures. Rows 17 to 38 name their own runs.
        met at every corner; on plain 100 ns edges the range bench stops at every sign-off
        corner, so range_switch_slow_edges stays on the pending list with a 'tool:' reason,
        and range_switch_stepped_edges, the same edges written in 1 ns pieces, stands in
-       (.ci/run of a clean clone of commit 89a4d21: range_switch 79 to 212 us,
+       (.ci/run of a clean clone of commit 89a4d21, extracted core: range_switch 79 to 212 us,
        range_switch_stepped_edges 79 to 212 us).
      - range bench (range_switch), range_slow_edges (range_switch_slow_edges, pending),
        range_stepped_edges (range_switch_stepped_edges), function bench; make crossings.
@@ -389,7 +389,7 @@ failures. Rows 17 to 38 name their own runs.
        the first microsecond after each range change, and the datasheet's output range
        section states them at each corner: 0.61 to 1.42 uA and 2.5 to 3.3 fC on falling,
        8.9 to 10.6 nA and -0.1 to -4.2 fC on rising, with 1 ns edges (.ci/run of commit
-       89a4d21).
+       89a4d21, extracted core).
      - range bench (spike_peak_na, spike_charge_fc).
    * - 38
      - The kit's resistor mismatch samples are not centred.
@@ -399,5 +399,5 @@ failures. Rows 17 to 38 name their own runs.
      - low
      - Nothing in the design is changed for it. The datasheet states the bias beside the
        mismatch results, with the shift of the untrimmed mean at each corner: -1.23% at tt,
-       -1.21% at slow_cold and -1.26% at fast_hot (.ci/run of commit 89a4d21).
+       -1.21% at slow_cold and -1.26% at fast_hot (.ci/run of commit 89a4d21, extracted core).
      - codes bench with mismatch samples (untrimmed_mismatch).

@@ -181,12 +181,12 @@ The drawn core has its own configuration, signoff/core.toml, which judges the ex
 core alone at the three corners and at the four crossings of doc/crossings.rst. In the
 same CI run it ended in SIGNOFF PASS.
 
-`make crossings` at commit cbf1dde (Crossings) ran every block's bench at the four
-crossings with both ranges and met every row that it judges there, the function bench at
-ss_bcs included. The range bench on plain 100 ns edges stopped at all four, as at the
-sign-off corners, and the start-up at slow_cold with the code at +31 stopped 2.6 us into
-its supply ramp with the same NaN in ngspice; it stays on the pending list with a 'tool:'
-reason.
+`make crossings` at commit cbf1dde (Crossings) ran every block's bench, with the core
+extracted and the other blocks from their netlists, at the four crossings with both ranges,
+and met every row that it judges there, the function bench at ss_bcs included. The range
+bench on plain 100 ns edges stopped at all four, as at the sign-off corners, and the
+start-up at slow_cold with the code at +31 stopped 2.6 us into its supply ramp with the same
+NaN in ngspice. Both stay on the pending list with a 'tool:' reason.
 
 | Check or row | Limit | Result |
 |---|---|---|
