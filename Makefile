@@ -76,17 +76,24 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout layout-image
 
-layout: $(LAYOUT_BUILD)/core.gds
+LAYOUT_CELLS := core mirror_bank startup
 
-# the picture of the drawn core in the documents
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
+
+# the pictures of the drawn blocks in the documents
 layout-image: layout
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=$(LAYOUT_BUILD)/core.gds -rd output=doc/img/core_layout.png
+	for cell in $(LAYOUT_CELLS); do \
+		KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py -rd gds=$(LAYOUT_BUILD)/$$cell.gds \
+			-rd output=doc/img/$${cell}_layout.png || exit 1; \
+	done
+
+$(LAYOUT_BUILD)/core.gds: layout/trim_array.py
 
 # the kit's PCell library writes its preprocessed modules to the temp folder under fixed
 # names, so two runs at once (fault builds) break each other unless each has its own
-$(LAYOUT_BUILD)/core.gds: layout/core.py layout/trim_array.py
+$(LAYOUT_BUILD)/%.gds: layout/%.py layout/draw.py
 	mkdir -p $(LAYOUT_BUILD)
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd output=$@; \
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/$*.py -rd output=$@; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
 .PHONY: crossings
