@@ -3,7 +3,7 @@
 + t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44
 + t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 * rbase centres the untrimmed output of slow_cold and fast_hot between the two ends, 6 counts from each
-.param step=0.017 rbase=1.78e6
+.param step=0.017 rbase=1.75e6
 * rhigh at w = 0.5 um: 3238 ohm per um of length plus 320 ohm of heads, typical
 .param rpermicron=3238 rheads=320
 .param runit=step*rbase

@@ -531,7 +531,7 @@ process corner:
    R(c, T)          = R_base rho (1 + tc1 (T - 27)) (1 + s)^(63 - c) + R_sw(c)
 
 I is M2's branch, the string's current. The ratios 8, A_copy = 1, A_range = 1 (low range)
-or 5 (high range), s = 1.7% and the base of 1.78 Mohm are constants, the last two read from
+or 5 (high range), s = 1.7% and the base of 1.75 Mohm are constants, the last two read from
 circuits/trim_array.spice. The branch current is solved as a fixed point, because V_R rises
 slowly with current through d_inv. I_gp is the gate current that the 2/40 fingers on vbp
 draw: the PMOS diode supplies it, so M1's branch and every copy of vbp carry I - I_gp, and

@@ -4,7 +4,7 @@ import klayout.db as db
 
 # string, as in circuits/trim_array.spice
 STEP = 0.017
-RBASE = 1.78e6
+RBASE = 1.75e6
 RPERMICRON = 3238.0
 RHEADS = 320.0
 UNITS = 63

@@ -76,7 +76,7 @@ def test_supply_voltage(monkeypatch):
         bench.supply_voltage()
 
 
-CORE_NETLIST = "* netlist line\n.subckt core vdd vss\n.ends core\n"
+CORE_NETLIST = "* netlist line\n" + "".join(f".subckt {name} vdd vss\n.ends {name}\n" for name in macro.REQUIRED_CELLS)
 
 
 def test_deck_sets_code_and_keeps_corner():
@@ -98,6 +98,29 @@ def test_deck_takes_core_from_the_netlist_only():
 @pytest.mark.parametrize("netlist", ["", "* core\n.subckt core_copy vdd\n.ends\n", ".subckt mirror_bank a b\n.ends\n"])
 def test_deck_from_a_netlist_without_core_raises(netlist):
     with pytest.raises(NgspiceError):
+        macro.deck({"name": "tt", "header": "", "netlist": netlist}, "vdd vdd 0 1.2")
+
+
+@pytest.mark.parametrize("left_out", ["core", "startup", "mirror_bank", "trim_decoder"])
+def test_deck_from_a_netlist_without_one_block_raises(left_out):
+    netlist = "".join(f".subckt {name} vdd vss\n.ends {name}\n" for name in macro.REQUIRED_CELLS if name != left_out)
+    with pytest.raises(NgspiceError, match=f"defines no {left_out}:"):
+        macro.deck({"name": "tt", "header": "", "netlist": netlist}, "vdd vdd 0 1.2")
+
+
+def test_deck_finds_a_block_in_an_included_file(tmp_path):
+    included = tmp_path / "decoder.spice"
+    included.write_text(".subckt trim_decoder a b\n.ends\n")
+    netlist = CORE_NETLIST.replace(".subckt trim_decoder vdd vss\n.ends trim_decoder\n", "")
+    with pytest.raises(NgspiceError, match="defines no trim_decoder:"):
+        macro.deck({"name": "tt", "header": "", "netlist": netlist}, "vdd vdd 0 1.2")
+    text = macro.deck({"name": "tt", "header": "", "netlist": f'{netlist}.include "{included}"\n'}, "vdd vdd 0 1.2")
+    assert text.count(".subckt trim_decoder") == 0
+
+
+def test_deck_with_a_missing_included_file_raises(tmp_path):
+    netlist = f"{CORE_NETLIST}.include {tmp_path / 'gone.spice'}\n"
+    with pytest.raises(NgspiceError, match="does not exist"):
         macro.deck({"name": "tt", "header": "", "netlist": netlist}, "vdd vdd 0 1.2")
 
 

@@ -9,12 +9,22 @@ from volbias.trim import RESET_CODE, trim
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
 CODE_SOURCE = "vcode code 0 {code}"
-REQUIRED_CELLS = ("core",)
+# the blocks that the whole macro instantiates, which each of its command benches lists, so that
+# signoff's netlist holds every drawn block as its extraction
+REQUIRED_CELLS = ("core", "startup", "mirror_bank", "trim_decoder")
 INCLUDE = re.compile(r"\.include\s+circuits/(\w+)\.spice")
 
 
-def defined_cells(netlist):
-    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.IGNORECASE | re.MULTILINE)}
+def defined_cells(netlist, depth=4):
+    """Subcircuits that a netlist defines, its .include files' own among them."""
+    cells = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.IGNORECASE | re.MULTILINE)}
+    for path in re.findall(r"^\s*\.include\s+\"?([^\"\s]+)\"?", netlist, re.IGNORECASE | re.MULTILINE):
+        if depth == 0:
+            raise NgspiceError(f"includes nest too deep at {path}")
+        if not Path(path).is_file():
+            raise NgspiceError(f"the netlist includes {path}, which does not exist")
+        cells |= defined_cells(Path(path).read_text(), depth - 1)
+    return cells
 
 
 def included_cell(line):
@@ -107,11 +117,11 @@ def deck(corner, supply, code=RESET_CODE, nodeset="", static=False, pins=None):
             if found != 1:
                 raise NgspiceError(f"{FIXTURE} has no line that matches {pattern.pattern}")
 
-    # the drawn core comes extracted in signoff's netlist, never from the fixture's schematic
+    # the drawn blocks come extracted in signoff's netlist, never from the fixture's schematics
     cells = defined_cells(corner["netlist"])
     missing = [name for name in REQUIRED_CELLS if name not in cells]
     if missing:
-        raise NgspiceError(f"the netlist defines no {', '.join(missing)}: list it in the bench's cells")
+        raise NgspiceError(f"the netlist defines no {', '.join(missing)}: list every block in the bench's cells")
     lines = [line.replace(".include circuits/", f".include {ROOT}/circuits/")
              for line in fixture.splitlines() if included_cell(line) not in cells]
 
