@@ -12,7 +12,4 @@ xmia vss kickb vbp vdd sg13_lv_pmos w=0.5u l=10u
 * x carries the core's 3.75 pF, which the core's own 20 nA would take 0.3 ms to charge
 * 0.3/40 keeps this injector under 10 pA at zero vsg
 xmix x kickb vdd vdd sg13_lv_pmos w=0.3u l=40u
-
-* wire estimate until drawn
-cw1 kickb vss 5f
 .ends startup
