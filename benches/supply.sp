@@ -4,8 +4,8 @@ volbias supply current over an idle window after a 10 us ramp, both ranges, at t
 vdd vdd 0 pwl(0 0 10u {vdd})
 
 .control
-* the production trim keeps code +4 at tt, and the supply is judged on the trimmed macro
-alter vcode = 4
+* the production trim keeps code +3 at tt, and the supply is judged on the trimmed macro
+alter vcode = 3
 save i(vdd) i(vss) i(vout1) i(vout2) i(vout3) i(vout4)
 set wr_singlescale
 set wr_vecnames

@@ -112,7 +112,4 @@ xmn3cb iout3 vcn sink3 vss sg13_lv_nmos w=24u l=8u
 xmn4ca iout4 vcn sink4 vss sg13_lv_nmos w=24u l=8u
 xmn4cb iout4 vcn sink4 vss sg13_lv_nmos w=24u l=8u
 
-* wire estimates until drawn
-cw1 vbn vss 20f
-cw2 vcn vss 20f
 .ends mirror_bank
