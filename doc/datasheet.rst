@@ -92,7 +92,7 @@ Production trim
 Output 1 is read at 1.2 V and 27 C with its voltage held at vdd / 2. The trim starts from
 the reset code, steps one code at a time toward 20 nA until the error changes sign, and
 keeps the better of the last two codes (volbias/trim.py). The same procedure serves the
-transistor benches and the model dies. At tt it keeps code +4.
+transistor benches and the model dies. At tt it keeps code +3.
 
 Output range
 ============
@@ -124,47 +124,47 @@ each change: at the reset code, at the code that the production trim keeps, and 
 part read at 0 C. Going down from 100 nA, the bank's vbn (the ten 1.75/200 gates, about 40
 pF effective by the estimate of Design review of the plan, finding 27) discharges through
 the reference's own 20 nA, which sets the longer of the two directions. Figures from the
-range bench in the .ci/run of a clean clone of commit 89a4d21 with an empty HOME, with the
-core extracted from its layout and the bank, the start-up and the routed decoder simulated
-from their netlists.
+range bench in the .ci/run of a clean clone of commit 218b559 with an empty HOME, with the
+core, the bank and the start-up extracted from their layouts and the routed decoder
+simulated from its netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - Settling within 5% (us)
-     - tt (code +4)
-     - slow_cold (code +16)
-     - fast_hot (code -11)
+     - tt (code +3)
+     - slow_cold (code +15)
+     - fast_hot (code -12)
    * - reset code, 0 to 1
      - 90
-     - 100
+     - 99
      - 79
    * - reset code, 1 to 0
-     - 192
-     - 212
-     - 170
+     - 194
+     - 214
+     - 172
    * - trimmed code, 0 to 1
-     - 87
      - 88
-     - 86
+     - 88
+     - 87
    * - trimmed code, 1 to 0
-     - 186
-     - 187
-     - 186
+     - 190
+     - 190
+     - 189
    * - trimmed at 27 C, read at 0 C, 0 to 1
      - 88
      - 88
-     - 87
+     - 86
    * - trimmed at 27 C, read at 0 C, 1 to 0
-     - 186
+     - 189
+     - 190
      - 187
-     - 184
 
 A range change puts a short spike on the outputs. The bench reads output 1 against its
 level at the edge over the first microsecond after each change, on the simulator's own time
 points. The peak is the largest excursion and the
 charge is the integral of the excursion over that microsecond. An integrator can judge it
-against the load's own capacitance: 3.3 fC moves 1 pF by 3.3 mV.
+against the load's own capacitance: 4.5 fC moves 1 pF by 4.5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -174,26 +174,28 @@ against the load's own capacitance: 3.3 fC moves 1 pF by 3.3 mV.
      - slow_cold
      - fast_hot
    * - range_high falling, peak (nA)
-     - +923 to +1005
-     - +614 to +696
-     - +986 to +1415
+     - +630 to +690
+     - +393 to +447
+     - +720 to +1036
    * - range_high falling, charge (fC)
-     - +3.0 to +3.3
-     - +2.6 to +3.2
-     - +2.5 to +2.9
+     - +3.9 to +4.3
+     - +3.3 to +3.8
+     - +3.8 to +4.5
    * - range_high rising, peak (nA)
-     - +8.9 to +9.8
-     - +9.6 to +9.8
-     - +9.1 to +10.6
+     - +85 to +90
+     - +50 to +52
+     - +119 to +136
    * - range_high rising, charge (fC)
-     - -1.5 to -0.8
-     - -0.5 to -0.1
-     - -4.2 to -1.0
+     - -0.47 to -0.42
+     - -0.39 to -0.31
+     - -0.78 to -0.46
 
 Each range is the spread over the reset code, the trimmed code and the part read at 0 C
-(at slow_cold the first two, because that corner is itself at 0 C). With 100 ns edges the
-falling spike peaks at only 193 to 300 nA with about the same charge, 2.4 to 3.2 fC
-(range_stepped_edges, below).
+(at slow_cold the first two, because that corner is itself at 0 C). On rising, output 1
+also swings below zero for a moment, to -5 to -10 nA at the trimmed code. With the bank
+simulated from its schematic (the landed commit e2ca517, run beside this one) the rising
+spike peaked at about 10 nA. With 100 ns edges the falling spike peaks at only 175 to
+348 nA with about the same charge, 3.2 to 4.4 fC (range_stepped_edges, below).
 
 The same bench steps the trim code while the macro runs and prints the time that output 1
 takes to settle within 1% of its final value: the wait that a tester needs between a step of
@@ -207,17 +209,17 @@ the production trim and its reading.
      - slow_cold
      - fast_hot
    * - one code up from the kept code
-     - 68
-     - 69
-     - 66
+     - 70
+     - 71
+     - 67
    * - code +31 to -32
-     - 452
-     - 525
-     - 401
+     - 457
+     - 531
+     - 404
    * - code -32 to +31
-     - 301
-     - 350
-     - 260
+     - 303
+     - 353
+     - 262
 
 A trim register far from the macro can drive the pins with slower edges. ngspice 45 cannot
 finish the same run with the pins on plain 100 ns edges: at every corner the transient stops
@@ -226,15 +228,15 @@ does not return its OSDI devices to the last accepted solution (Design failures,
 edges stop ngspice"). The row range_switch_slow_edges therefore stays open with a reason
 that starts with 'tool:'. In its place the bench range_stepped_edges writes each 100 ns edge
 as 100 pieces of 1 ns, so that the simulator steps along it, and runs the same sequence. In
-the same .ci/run its range changes settled within 5% in 79 to 212 us and its code steps
-within 1% in 65 to 69 us for one code and in at most 525 us across the range, within 0.2 us
-of the figures above at every corner. A tester therefore waits 70 us after a step of one
-code and 530 us after a step across the range, whichever edges drive the pins.
+the same .ci/run its range changes settled within 5% in 79 to 214 us and its code steps
+within 1% in 67 to 71 us for one code and in at most 531 us across the range, within 0.2 us
+of the figures above at every corner. A tester therefore waits 75 us after a step of one
+code and 540 us after a step across the range, whichever edges drive the pins.
 
 .. figure:: img/range_change.png
 
    Trimmed output 1 at each corner as range_high rises and falls while the macro runs
-   (range bench, 1 ns edges, .ci/run of commit 89a4d21).
+   (range bench, 1 ns edges, .ci/run of commit 218b559).
 
 The off units' leakage and the gate loads on vbp and vbn, from the model bench's block
 simulations in the same run (the model's own deck, every device at its intended size from
@@ -250,19 +252,19 @@ the kit's models, no layout):
    * - off units into vbn, low range (nA, % of output 1)
      - 0.0020, 0.010%
      - 0.0003, 0.003%
-     - 0.0232, 0.077%
+     - 0.0231, 0.075%
    * - the same at the corner's process and 27 C
      - 0.0020, 0.010%
      - 0.0006, 0.004%
      - 0.0076, 0.031%
    * - gate current on vbp, low / high range (nA)
-     - 0.2349 / 0.2366
-     - 0.0906 / 0.0925
-     - 0.7442 / 0.7457
+     - 0.2381 / 0.2399
+     - 0.0919 / 0.0939
+     - 0.7570 / 0.7579
    * - gate current from the bank's vbn, low / high range (nA)
-     - 0.197 / 0.978
-     - 0.033 / 0.149
-     - 1.474 / 8.725
+     - 0.200 / 0.996
+     - 0.033 / 0.151
+     - 1.500 / 8.918
 
 Performance
 ===========
@@ -270,17 +272,15 @@ Performance
 Every figure below is from a simulation of the whole macro at the three corners of the
 specification, tt (1.2 V, 27 C), slow_cold (ss, 1.1 V, 0 C, wcs passives) and fast_hot
 (ff, 1.3 V, 70 C, bcs passives), with 30 fixed seeds where a row has samples. It comes
-from the ``signoff run`` of the .ci/run of a clean clone of commit 89a4d21 with an empty
-HOME, in which the core is extracted from its layout (capacitance only) and the start-up,
-the bank and the routed decoder are simulated from their netlists, with the four high-range
-copy units present and off in the low range. That run ended in SIGNOFF PASS for the core's
-configuration and in SIGNOFF OPEN for the macro's, whose one failing row,
-range_switch_slow_edges, stands on the pending list with a 'tool:' reason beside the three
-undrawn blocks. Every row that the landed commit 5d85e1b judges gave the same figure in its
-.ci/run made beside this one on the same machine, except function and range_switch, which
-moved by under 0.001 percentage point and 0.01 us with the pins driven from sources. The earlier comparison of the extracted core with its
-schematic (commit a2f2b7b) was not made again. Ranges run from the least to the greatest
-value over corners and seeds. The model rows come from the model (volbias/model.py)
+from the ``signoff run`` of the .ci/run of a clean clone of commit 218b559 with an empty
+HOME, in which the core, the mirror bank and the start-up are extracted from their layouts
+(capacitance only) and the routed decoder is simulated from its netlist, with the four
+high-range copy units present and off in the low range. That run ended in SIGNOFF PASS for
+the configurations of the core, the bank and the start-up, and in SIGNOFF OPEN for the
+macro's, whose one failing row, range_switch_slow_edges, stands on the pending list with a
+'tool:' reason. The earlier comparison of the extracted core with its schematic (commit
+a2f2b7b) was not made again. Ranges run from the least to the greatest value over corners
+and seeds. The model rows come from the model (volbias/model.py)
 against the transistors, and the decoder rows from the stock OpenROAD flow and Icarus.
 
 Low range (range_high = 0), the specification's rows:
@@ -294,51 +294,51 @@ Low range (range_high = 0), the specification's rows:
      - Worst at
    * - function_typical
      - -3 to 3%
-     - +0.52%
+     - +0.53%
      - tt
    * - function
      - -3 to 3%
-     - -0.36 to +0.52%
+     - -0.49 to +0.53%
      - tt
    * - trimmed_output
      - -3 to 3%
-     - -0.86 to +0.80%
+     - -0.83 to +0.79%
      - slow_cold, 27 C
    * - trimmed_output_mismatch
      - -3 to 3%
-     - -1.12 to +1.29%
-     - fast_hot seed 8, 27 C
+     - -1.22 to +1.23%
+     - fast_hot seed 21, 27 C
    * - drift
      - -25 to 35%
-     - -14.9 to +27.1%
+     - -15.0 to +27.1%
      - slow_cold
    * - trim_step
      - 0.5 to 2%
-     - 1.68 to 1.73%
-     - tt
+     - 1.69 to 1.72%
+     - slow_cold
    * - trim_step_mismatch
      - 0.5 to 2%
-     - 1.58 to 1.86%
-     - tt seed 7
+     - 1.61 to 1.86%
+     - tt seed 20
    * - untrimmed
      - at least 2 codes
-     - 5
-     - slow_cold
+     - 6
+     - slow_cold and fast_hot
    * - untrimmed_mismatch
      - at least 2 codes
-     - 3
+     - 4
      - slow_cold seed 3
    * - mismatch_out2 to mismatch_out4
      - sigma at most 1%
-     - 0.48, 0.48, 0.39%
+     - 0.42, 0.43, 0.47%
      - tt, 30 seeds
    * - startup
      - at most 1000 us
-     - 195 to 301 us
+     - 209 to 322 us
      - slow_cold
    * - startup_quiet
      - at most 0.2 nA
-     - 0.0077 nA
+     - 0.0065 nA
      - fast_hot
    * - core_loop_stability
      - at most 1 dB
@@ -346,11 +346,11 @@ Low range (range_high = 0), the specification's rows:
      - every corner
    * - supply_current
      - at most 150 nA
-     - 102.6 nA
-     - tt, code +4
+     - 102.5 nA
+     - tt, code +3
    * - model_agreement (model)
      - -3 to 3%
-     - +0.01 to +0.38%
+     - +0.04 to +0.40%
      - slow_cold
    * - yield (model, stretch)
      - at least 99%
@@ -358,7 +358,7 @@ Low range (range_high = 0), the specification's rows:
      - 1000 model dies
    * - noise (stretch)
      - at most 1%
-     - 0.054 to 0.082%
+     - 0.054 to 0.081%
      - slow_cold
    * - decoder_bench, decoder_reset
      - 0
@@ -378,23 +378,24 @@ Low range (range_high = 0), the specification's rows:
      - detailed router
    * - core_headroom (own row)
      - at least 0 mV over 4 UT + 50 mV
-     - 61.2 mV
+     - 62.6 mV
      - fast_hot
    * - core_vds_match (own row)
      - at most 15 mV
-     - 9.7 mV
+     - 9.6 mV
      - fast_hot
    * - core_cascode_bias (own row)
      - at most 15 mV over 1.1 to 1.3 V
-     - 0.40 mV
+     - 0.37 mV
      - fast_hot
 
 The kit's resistor mismatch library draws each rhigh resistor's deviations of sheet
 resistance, width and length as normal variables whose mean is one standard deviation,
 where the MOS deviations are centred on zero. Every unit of a mismatch sample therefore sits
 about one local sigma off its nominal value, and the untrimmed output 1 of the 30 seeds has
-its mean 1.23% below the nominal run at tt, 1.21% at slow_cold and 1.26% at fast_hot (codes
-bench of the same .ci/run, standard error 0.16 to 0.23%), with a spread of 1.06, 1.25 and 0.89% (one sigma).
+its mean 1.43% below the nominal run at tt, 1.52% at slow_cold and 1.39% at fast_hot (codes
+bench of the same .ci/run, standard error 0.16 to 0.22%), with a spread of 1.01, 1.23 and
+0.85% (one sigma).
 This is a property of the kit's models and nothing in the design is changed for it. The
 mismatch rows above include it, and the trim removes it from the trimmed rows.
 
@@ -410,15 +411,15 @@ production does:
      - Worst at
    * - high_range_output
      - within 3% of 100 nA
-     - -1.71 to +1.26%
-     - tt seed 14, 27 C
+     - -1.98 to +1.50%
+     - tt seed 6, 27 C
    * - high_range_compliance
      - at most 1%
-     - 0.17 to 0.31%
+     - 0.17 to 0.29%
      - fast_hot, 27 C
    * - high_range_mismatch (out2 to out4)
      - sigma below 1%
-     - 0.33, 0.33, 0.27%
+     - 0.31, 0.30, 0.32%
      - tt, 30 seeds
    * - high_range_drift
      - -25 to 35%
@@ -426,7 +427,7 @@ production does:
      - slow_cold
    * - range_switch (1 ns edges)
      - at most 500 us
-     - 79 to 212 us
+     - 79 to 214 us
      - slow_cold, reset code, 1 to 0
    * - range_switch_slow_edges (100 ns edges)
      - at most 500 us
@@ -434,61 +435,103 @@ production does:
      - every corner
    * - range_switch_stepped_edges (100 ns edges in 1 ns pieces)
      - at most 500 us
-     - 79 to 212 us
+     - 79 to 214 us
      - slow_cold, reset code, 1 to 0
    * - high_range_startup
      - at most 1000 us
-     - 88 to 235 us
+     - 100 to 231 us
      - slow_cold
    * - high_range_supply
      - at most 200 nA
      - 183.9 nA
-     - tt, code +4
+     - tt, code +3
    * - model_agreement_high (model)
      - within 3%
-     - +0.01 to +0.39%
+     - +0.02 to +0.40%
      - slow_cold
    * - yield of the high range (model)
-     - 
+     -
      - 100%
      - 1000 model dies
 
 The noise is an estimate from .noise on the operating point at the reset code. ngspice has
 no periodic noise analysis, and the macro holds no clocked circuit.
 
-The drawn core is judged alone in its own configuration, signoff/core.toml, in the same run.
+Each drawn block is judged alone in its own configuration in the same run.
+signoff/core.toml runs the extracted core at the three corners and at the four crossings of
+doc/crossings.rst. signoff/mirror_bank.toml feeds the extracted bank from a PMOS diode
+carrying 20 nA on vbp and one carrying 10 nA on vcp, with range_on and range_off through
+1 kohm and every output held at vdd / 2. signoff/startup.toml runs the extracted start-up
+with the core and the bank included as schematics by its deck and the decoder's routed
+netlist. All three ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
 
    * - Check or row
      - Limit
-     - Extracted core
-   * - DRC (the kit's KLayout deck)
+     - Result
+   * - DRC of each cell (the kit's KLayout deck)
      - no error
      - no error
-   * - LVS (Magic and Netgen, sizes within 1%)
+   * - LVS of each cell (Magic and Netgen, sizes within 1%)
      - match
-     - match
+     - core 173 devices and 69 ports, mirror_bank 66 and 10, startup 4 and 4
    * - core_trim_step
      - 0.5 to 2%
-     - 1.59 to 1.72% over the corners and crossings
-   * - drawn_headroom (own row)
+     - 1.61 to 1.72% over the corners and crossings
+   * - drawn_headroom (core, own row)
      - at least 0 mV
-     - 22.0 mV (ff with wcs passives)
-   * - drawn_vds_match (own row)
+     - 23.3 mV (ff with wcs passives)
+   * - drawn_vds_match (core, own row)
      - at most 15 mV
-     - 13.2 mV (ff with wcs passives)
-   * - area
-     -
-     - 29,461 um2
+     - 13.1 mV (ff with wcs passives)
+   * - bank_mismatch_out2 to out4
+     - sigma at most 1%
+     - 0.43, 0.50, 0.37% (tt, 30 seeds)
+   * - bank_high_mismatch_out2 to out4 (own rows)
+     - sigma at most 1%
+     - 0.31, 0.36, 0.26% (tt, 30 seeds)
+   * - bank_high_ratio (own row)
+     - -3 to 3%
+     - -1.37 to -0.05% (fast_hot)
+   * - startup_drawn
+     - at most 1000 us
+     - 201 to 307 us (slow_cold)
+   * - startup_quiet_drawn
+     - at most 0.2 nA
+     - 0.0065 nA (fast_hot)
+
+Fed with 20 nA, the bank's output 1 carries 19.53 nA at tt, 19.72 nA at slow_cold and
+18.86 nA at fast_hot, where the five 3.5/200 gates on vbn draw their leakage from the
+reference's copy (I_gn in the error model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Extracted wiring
+   * - core
+     - 142.6 by 205.7 um
+     - 29,338 um2
+     - 1097 fF
+   * - mirror_bank
+     - 216.5 by 147.3 um
+     - 31,884 um2
+     - 1580 fF
+   * - startup
+     - 51.4 by 16.2 um
+     - 832 um2
+     - 42 fF
 
 Curves
 ======
 
 The plots are drawn by ``make plots`` (volbias/plots.py) from the run folders of the
-.ci/run of a clean clone of commit 89a4d21, extracted core, low range unless a caption says
-otherwise. The curve of a range change is in the section on the output range.
+.ci/run of a clean clone of commit 218b559, with the core, the bank and the start-up
+extracted, low range unless a caption says otherwise. The curve of a range change is in the section on the output range.
 
 .. figure:: img/drift.png
 
@@ -498,7 +541,7 @@ otherwise. The curve of a range change is in the section on the output range.
 .. figure:: img/codes.png
 
    Output 1 against the trim pin code at each corner's own supply and temperature
-   (codes bench). Every step is 1.68 to 1.73%.
+   (codes bench). Every step is 1.69 to 1.72%.
 
 .. figure:: img/startup.png
 
@@ -507,7 +550,7 @@ otherwise. The curve of a range change is in the section on the output range.
 .. figure:: img/output_voltage.png
 
    Output 1 at the reset code against its own voltage from 0.3 V to vdd - 0.3 V. It
-   changes by at most 0.44% over that range, at fast_hot (noise bench).
+   changes by at most 0.36% over that range, at fast_hot (noise bench).
 
 .. figure:: img/noise.png
 
@@ -515,7 +558,24 @@ otherwise. The curve of a range change is in the section on the output range.
 
 .. figure:: img/core_layout.png
 
-   The drawn core, 142.6 by 206.6 um, made by ``make layout-image``.
+   The drawn core, 142.6 by 205.7 um, made by ``make layout-image``. From the bottom, the
+   string's two rows of rhigh bars with their switches, the follower and diode rows, the
+   5 x 5 array of M1 and M2 with its ring of dummies, the NMOS cascodes beside the MIM at
+   x, and the PMOS cascodes over the interdigitated mirror.
+
+.. figure:: img/mirror_bank_layout.png
+
+   The drawn mirror bank, 216.5 by 147.3 um. From the bottom, the reference and the four
+   sinks as twelve 1.75/200 fingers (dummy, r, 1, 2, 3, 4, 4, 3, 2, 1, r, dummy), so every
+   device's centroid is the row's centre; the ten 24/8 cascodes in the same order beside the
+   n-well of 2/40 PMOS copy fingers (the bias copy, then the five copy units and the
+   ballast mirrored about a central well tap, with a dummy beside every tap); and the copy
+   units' switches, cascodes and pull-downs with the cascode bias diodes on top.
+
+.. figure:: img/startup_layout.png
+
+   The drawn start-up, 51.4 by 16.2 um: its three PMOS devices and the 15 by 15 um MIM of
+   the kick.
 
 Error model
 ===========
@@ -578,7 +638,8 @@ from the circuits, so a slip in a circuit moves the transistors and not the mode
      - a PMOS mirror device and the bank's reference, for the mismatch
 
 The figures of the model and of the transistors at each corner, from the model bench in
-the .ci/run of a clean clone of commit cc8816d, extracted core. The transistors' spare
+the .ci/run of a clean clone of commit 218b559, with the core, the bank and the start-up
+extracted. The transistors' spare
 codes and steps are those of the codes bench in the same run. The terms are read at the
 untrimmed branch current of each corner.
 
@@ -590,9 +651,9 @@ untrimmed branch current of each corner.
      - slow_cold
      - fast_hot
    * - d_inv (mV)
-     - 4.47
-     - 3.94
-     - 5.58
+     - 4.49
+     - 3.96
+     - 5.62
    * - slope factor n
      - 1.141
      - 1.137
@@ -610,75 +671,75 @@ untrimmed branch current of each corner.
      - 536
      - 444
    * - I_gp, low / high range (nA)
-     - 0.235 / 0.237
-     - 0.091 / 0.093
-     - 0.744 / 0.746
+     - 0.238 / 0.240
+     - 0.092 / 0.094
+     - 0.757 / 0.758
    * - output 1 moved by I_gp (%)
-     - -1.79
-     - -1.00
-     - -3.43
+     - -1.78
+     - -0.99
+     - -3.42
    * - e_unit, low / high range (%)
      - -0.27 / -0.29
-     - -1.03 / -1.07
-     - -0.18 / -0.20
+     - -1.03 / -1.08
+     - -0.19 / -0.20
    * - I_gn, low / high range (nA)
-     - 0.197 / 0.978
-     - 0.033 / 0.149
-     - 1.474 / 8.725
+     - 0.200 / 0.996
+     - 0.033 / 0.151
+     - 1.500 / 8.918
    * - output 1 moved by I_gn, low / high range (%)
      - -1.04 / -1.03
      - -0.25 / -0.23
-     - -4.65 / -5.51
+     - -4.65 / -5.54
    * - I_off, low range (nA)
      - 0.0020
      - 0.0003
-     - 0.0232
+     - 0.0231
    * - e_sink, low / high range (%)
      - +0.26 / +0.10
      - +0.17 / +0.08
-     - +0.62 / +0.16
+     - +0.60 / +0.16
    * - bank, output 1 over A_range I, low / high range (%)
      - -2.25 / -2.44
      - -1.80 / -1.93
-     - -6.33 / -7.70
+     - -6.34 / -7.72
    * - untrimmed output 1, model / transistors, low range (nA)
-     - 18.79 / 18.78
-     - 12.97 / 12.92
-     - 30.40 / 30.35
+     - 19.11 / 19.11
+     - 13.19 / 13.14
+     - 30.93 / 30.85
    * - untrimmed output 1, model / transistors, high range (nA)
-     - 93.75 / 93.74
-     - 64.75 / 64.51
-     - 149.78 / 149.52
+     - 95.39 / 95.37
+     - 65.88 / 65.62
+     - 152.39 / 152.05
    * - model_agreement (%)
-     - +0.01
-     - +0.38
-     - +0.19
+     - +0.04
+     - +0.40
+     - +0.28
    * - model_agreement_high (%)
-     - +0.01
-     - +0.39
-     - +0.18
+     - +0.02
+     - +0.40
+     - +0.22
    * - high over low range, model / transistors
-     - 4.990 / 4.990
+     - 4.990 / 4.991
      - 4.993 / 4.993
-     - 4.927 / 4.927
+     - 4.926 / 4.929
    * - range of the 64 codes, model / transistors
-     - 2.919 / 2.913
+     - 2.920 / 2.913
      - 2.905 / 2.898
-     - 2.918 / 2.887
+     - 2.919 / 2.892
    * - spare codes below and above, model / transistors
-     - 36, 27 / 36, 27
-     - 58, 5 / 58, 5
-     - 7, 56 / 7, 56
+     - 35, 28 / 35, 28
+     - 57, 6 / 57, 6
+     - 6, 57 / 6, 57
    * - steps (%), model / transistors
-     - 1.71 to 1.72 / 1.70 to 1.73
+     - 1.71 to 1.72 / 1.69 to 1.72
      - 1.70 to 1.71 / 1.69 to 1.72
-     - 1.70 to 1.72 / 1.68 to 1.71
+     - 1.70 to 1.72 / 1.69 to 1.71
 
 The earlier model had no term for the gate current on vbp, and took the bank's error from
 a block fed by ideal copies; it read +1.90% at fast_hot (CI run of commit a2f2b7b). At
 fast_hot I_gp now moves output 1 by 3.4%, and I_gn by 4.7% in the low range and 5.5% in the
 high range, because the five 3.5/200 gates on vbn draw their current from the reference's
-copy. With each term taken from its own block, the agreement is within 0.4% at every corner
+copy. With each term taken from its own block, the agreement is within 0.41% at every corner
 in both ranges. The range ratio falls to 4.93 at fast_hot
 because the high range's five gates draw five times the current from vbn.
 
@@ -702,7 +763,7 @@ code that its low-range trim keeps, where it passes when output 1 stays within 3
 under the same conditions and its drift stays within -25% and +35%.
 
 All 1000 dies passed in both ranges (yield 100%, no die failed any row), in the model bench
-of each corner of the .ci/run of commit cc8816d. With the process held at a corner, the
+of each corner of the .ci/run of commit 218b559. With the process held at a corner, the
 mismatch alone spreads the untrimmed output by 0.94% at tt, 1.07% at slow_cold and 0.79% at
 fast_hot (one sigma).
 
@@ -726,23 +787,23 @@ block, in the same run. The total equals the noise bench's figure.
      - 0.012
    * - PMOS mirror and its cascodes
      - 0.040
-     - 0.046
+     - 0.045
      - 0.032
    * - trim string and switches
      - 0.019
-     - 0.022
+     - 0.021
      - 0.016
    * - mirror bank
-     - 0.050
-     - 0.061
-     - 0.039
+     - 0.049
+     - 0.060
+     - 0.038
    * - every other device
      - 0.007
      - 0.010
      - 0.006
    * - total (noise bench)
-     - 0.069
-     - 0.082
+     - 0.068
+     - 0.081
      - 0.054
 
 Trim decoder
@@ -782,7 +843,7 @@ Verification
 ============
 
 Planted faults are applied to a copy of the project by signoff, and each was caught in the
-.ci/run of commit 89a4d21, with the same figures as in the .ci/run of commit cc8816d.
+.ci/run of a clean clone of commit 218b559.
 
 .. list-table::
    :header-rows: 1
@@ -792,28 +853,27 @@ Planted faults are applied to a copy of the project by signoff, and each was cau
      - Figure
    * - trim_line_swapped (lines 13 and 31 swapped in schematic and layout)
      - trim_step, and core_trim_step in signoff/core.toml
-     - 2.84% at fast_hot, 3.21% at ff with wcs passives
+     - 2.84% at fast_hot, 3.19% at ff with wcs passives
    * - decoder_off_by_one (each line one count late)
      - decoder_bench
      - 506 failures
-   * - bank_copy_slip (bank reference drawn as two 1.70/200 fingers, 3.4/200)
+   * - bank_copy_slip (bank reference made of two 1.65/200 fingers, 3.3/200, in schematic
+       and layout)
      - model_agreement
-     - -3.16% at tt; 2 of the 3 corners outside the limit, -2.62% at the third
+     - -6.27% at tt, -6.63% at slow_cold, -5.32% at fast_hot
    * - reversed_unit_lengths (units drawn in reverse order)
      - lvs and core_trim_step in signoff/core.toml
      - unit lengths differ in LVS, step 4.96% at fast_hot
 
 Machines of this kind differ in speed by up to two times, so the cost of a change is judged
 by its ratio to the landed commit's, run side by side on one machine. The .ci/run of a clean
-clone of commit 89a4d21 and that of the landed commit 5d85e1b were started together on one
-machine with 8 cores. They took 136.1 and 123.8 CPU-minutes by the runtime record (137.0
-and 124.8 under /usr/bin/time), a ratio of 1.10, and 35.5 and 35.2 minutes each while
-sharing the cores (the CPU time record gives each configuration). The only benches added
-are the two that run the range bench on 100 ns edges. The review's own clean-clone run of
-5d85e1b took 93.1 CPU-minutes and 16.7 minutes, so at that ratio this commit would take
-about 102 CPU-minutes and 18 minutes on the review's machine, an estimate inside the budget
-of 150 CPU-minutes and 30 minutes until that run is made. A later .ci/run of a clean clone
-of commit 24409a0, whose changes after 89a4d21 are documents and the reasons of the pending
-list, ran alone on the same machine: SIGNOFF PASS for the core and SIGNOFF OPEN for the macro
-with the same open row, 433 tests passed, in 122.2 CPU-minutes and 19.2 minutes under
-/usr/bin/time, so sharing the cores also raised the CPU time of both runs above.
+clone of commit 218b559 and that of the landed commit e2ca517 were started together on one
+machine with 8 cores. They took 155.7 and 142.3 CPU-minutes by the runtime record (157.3
+and 143.8 under /usr/bin/time), a ratio of 1.09, and 42.0 and 39.1 minutes each while
+sharing the cores (doc/cpu_time.rst gives each configuration). The configurations of the
+bank and the start-up add 2.0 CPU-minutes, and the extracted bank and start-up raise the
+macro's own run from 140.3 to 151.7 CPU-minutes. The landed commit runs the benches of
+89a4d21, which took 1.10 times the CPU time of 5d85e1b beside it, and the review's own
+clean-clone run of 5d85e1b took 93.1 CPU-minutes and 16.7 minutes, so at these ratios this
+commit would take about 112 CPU-minutes and 18 minutes on the review's machine, an estimate
+inside the budget of 150 CPU-minutes and 30 minutes until that run is made.

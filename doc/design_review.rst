@@ -264,11 +264,14 @@ failures. Rows 17 to 38 name their own runs.
      - A slip in the schematic alone changes nothing once signoff simulates the extracted
        bank.
      - high
-     - Belongs to the next stage, which draws the bank: the slip will then be made in the
-       schematic and in layout/mirror_bank.py, with the layout's make target as the
-       fault's build. Until then the bank is simulated from its schematic, and the fault
-       patches the schematic's reference, now two 1.70/200 fingers against two 1.75/200.
-     - the faults of signoff/volbias.toml once the bank is drawn.
+     - The slip is made in the schematic and in layout/mirror_bank.py alike, with
+       ``make layout`` as the fault's build, so LVS still matches and the extracted bank
+       carries it. Two 1.70/200 fingers were caught at tt and slow_cold only (-2.53% at
+       fast_hot, design failures, "Bank slip went unseen at fast_hot"), so the reference is
+       now two 1.65/200 fingers against two 1.75/200. In the .ci/run of a clean clone of
+       commit 218b559, with the bank extracted, model_agreement read -6.27% at tt, -6.63% at
+       slow_cold and -5.32% at fast_hot, outside the limit at every corner.
+     - fault bank_copy_slip of signoff/volbias.toml (model_agreement).
    * - 27
      - A range change settles in about 200 us, not the 100 us budgeted.
      - vbn's thin oxide (about 40 pF effective) discharges with the reference's own
@@ -359,8 +362,8 @@ failures. Rows 17 to 38 name their own runs.
        met at every corner; on plain 100 ns edges the range bench stops at every sign-off
        corner, so range_switch_slow_edges stays on the pending list with a 'tool:' reason,
        and range_switch_stepped_edges, the same edges written in 1 ns pieces, stands in
-       (.ci/run of a clean clone of commit 89a4d21, extracted core: range_switch 79 to 212 us,
-       range_switch_stepped_edges 79 to 212 us).
+       (.ci/run of a clean clone of commit 218b559, core, bank and start-up extracted:
+       range_switch 79 to 214 us, range_switch_stepped_edges 79 to 214 us).
      - range bench (range_switch), range_slow_edges (range_switch_slow_edges, pending),
        range_stepped_edges (range_switch_stepped_edges), function bench; make crossings.
    * - 35
@@ -370,16 +373,19 @@ failures. Rows 17 to 38 name their own runs.
      - low
      - The CPU time record gives each configuration's time beside the landed commit's,
        run on the same machine at the same time, with their ratio: 136.1 against 123.8
-       CPU-minutes for commit 89a4d21 against 5d85e1b, a ratio of 1.10.
+       CPU-minutes for commit 89a4d21 against 5d85e1b, a ratio of 1.10, and 155.7 against
+       142.3 for commit 218b559 against e2ca517, a ratio of 1.09.
      - CPU time record; the review's clean-clone run.
    * - 36
      - The untrimmed spare counts lost one count of margin.
      - untrimmed_mismatch fell from 4 to 3 at slow_cold's worst seed; nominally 5 counts
        spare at slow_cold against 7 at fast_hot.
      - low
-     - Belongs to the stage that draws the bank, which centres the string so that both
-       ends keep 6 counts. Nothing of it is built yet.
-     - codes bench (untrimmed, untrimmed_mismatch), once the string is centred.
+     - The string's base is 1.75 Mohm in place of 1.78 Mohm, which centres the untrimmed
+       output: in the .ci/run of a clean clone of commit 218b559, with the core, the bank
+       and the start-up extracted, both ends keep 6 counts nominally (top end at slow_cold,
+       bottom end at fast_hot) and untrimmed_mismatch is 4 at slow_cold's worst seed.
+     - codes bench (untrimmed, untrimmed_mismatch).
    * - 37
      - A range change puts a spike on every output.
      - On range_high falling, output 1 peaks at 0.78 to 1.33 uA for well under 1 us; the
@@ -387,9 +393,9 @@ failures. Rows 17 to 38 name their own runs.
      - low
      - The range bench prints the peak and the charge of output 1 against its level over
        the first microsecond after each range change, and the datasheet's output range
-       section states them at each corner: 0.61 to 1.42 uA and 2.5 to 3.3 fC on falling,
-       8.9 to 10.6 nA and -0.1 to -4.2 fC on rising, with 1 ns edges (.ci/run of commit
-       89a4d21, extracted core).
+       section states them at each corner: 0.39 to 1.04 uA and 3.3 to 4.5 fC on falling,
+       50 to 136 nA and -0.8 to -0.3 fC on rising, with 1 ns edges (.ci/run of commit
+       218b559, core, bank and start-up extracted).
      - range bench (spike_peak_na, spike_charge_fc).
    * - 38
      - The kit's resistor mismatch samples are not centred.
@@ -398,6 +404,7 @@ failures. Rows 17 to 38 name their own runs.
        nominal at every corner.
      - low
      - Nothing in the design is changed for it. The datasheet states the bias beside the
-       mismatch results, with the shift of the untrimmed mean at each corner: -1.23% at tt,
-       -1.21% at slow_cold and -1.26% at fast_hot (.ci/run of commit 89a4d21, extracted core).
+       mismatch results, with the shift of the untrimmed mean at each corner: -1.43% at tt,
+       -1.52% at slow_cold and -1.39% at fast_hot (.ci/run of commit 218b559, core, bank and
+       start-up extracted).
      - codes bench with mismatch samples (untrimmed_mismatch).

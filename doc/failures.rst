@@ -581,3 +581,90 @@ before the high range, the same case settled in 291 us. At code -32, and at fast
 either code, the start-up met its rows. The run stops before the core could start, so it
 says nothing of the start-up circuit, but the case cannot be simulated, and it stays on the
 pending list with a reason that starts with 'tool:'.
+
+Mirror bank and start-up drawn
+==============================
+
+This group was met while the bank and the start-up were drawn and the macro's benches were
+moved onto their extractions. Its figures come from ``signoff sim`` of one bench on the
+working tree between commits e2ca517 and 218b559, with the core, the bank and the start-up
+extracted where an entry says so, and the runs were not kept.
+
+Command benches could not see the routed decoder
+------------------------------------------------
+
+The macro's command benches build their deck from the fixture, which includes a block's
+schematic wherever signoff's netlist does not define that block. Once each bench was made to
+refuse a netlist that lacks any of the four blocks, every command bench stopped at its first
+run with the decoder reported missing, although the bench listed it. signoff brings the
+routed decoder in through an ``.include`` line of the netlist rather than as a subcircuit in
+its text, and the check read only the text.
+
+Fix: the check follows the netlist's ``.include`` files, and refuses one that does not
+exist. A pytest case leaves out each block in turn.
+
+Start-up bench lost its probes on the extraction
+------------------------------------------------
+
+The start-up deck saved the drain currents of the sense device and of the two injectors by
+their instance names in circuits/startup.spice. In the extracted start-up the devices are
+numbered by Magic, so those vectors did not exist and ngspice stopped before the transient.
+
+Fix: the start-up bench is a command that finds the three devices in signoff's netlist by
+their connections (the sense device's gate on vbp, the injectors' drains on vbp and x with
+their gates on kickb) and saves their currents under the names it finds, so the same bench
+reads the schematic and the extraction. The extracted kickb carries about 23 fF, against the
+5 fF that the schematic's wire estimate assumed.
+
+Bank slip went unseen at fast_hot
+---------------------------------
+
+bank_copy_slip drew the bank's reference as two 1.70/200 fingers against two 1.75/200. With
+the bank extracted in both the schematic's and the layout's slip, model_agreement read
+-3.13% at tt, -3.14% at slow_cold and -2.53% at fast_hot (model bench at the three corners
+on a patched copy of the working tree), so the row failed, but not at fast_hot, where the
+unpatched macro reads +0.28% (.ci/run of a clean clone of commit 218b559) and the slip moved
+the agreement by only 2.8 percentage points.
+
+Fix: the slip is two 1.65/200 fingers (3.3/200), and the same copy read -6.27%, -6.63% and
+-5.32%, outside the limit at every corner in both ranges (model_agreement_high -6.02%,
+-6.13% and -5.19%). LVS of the patched bank still matched, because both views carry the
+slip.
+
+Supply bench at a code the trim no longer keeps
+-----------------------------------------------
+
+The supply deck runs the macro at the code that the production trim keeps at tt, written in
+the deck as +4. After the string's base was lowered to 1.75 Mohm to centre the untrimmed
+output (Design review of the plan, finding 36), the trim bench at tt kept +3, and at +4
+output 1 read 20.45 nA. The bench's own check, which refuses an output 1 more than 2% from
+its target, stopped the run with no figure.
+
+Fix: the deck runs at +3, where output 1 reads 20.11 nA and the supply 102.5 nA.
+
+Range curve refused the extracted bank's spike
+----------------------------------------------
+
+``make plots`` on the run folders of the .ci/run of a clean clone of commit 218b559 stopped
+at the range curve, because its reader refused any output 1 that is not positive. With the
+bank extracted, output 1 swings below zero for a moment as range_high rises (to -9.7 nA at
+tt, within a microsecond of the edge), where with the bank's schematic it dipped only 3.6
+to 6.0 nA below its level (Design review of the plan, finding 37).
+
+Fix: the reader refuses a current that is not positive only more than 5 us from a range
+edge, the window that the curve already leaves out when it scales its axis, and a pytest
+case holds a spike below zero at an edge.
+
+CPU record refused the new configurations
+-----------------------------------------
+
+``make cpu-doc`` with the landed commit's record beside this one stopped, because the two
+records must hold the same steps and the configurations of the bank and the start-up are
+new. Its header also said that CPU time does not depend on how many runs share the
+machine, which the clean-clone runs of commit 24409a0, alone, and of 89a4d21, beside
+another run, contradict (122.2 against 136.1 CPU-minutes for the same benches).
+
+Fix: a step that the landed record lacks is listed as a new step with no landed figures and
+no ratio, the total's ratio is taken over both whole records, and a landed step missing
+from this run still fails. The header says that records are compared only when their runs
+shared the machine alike.

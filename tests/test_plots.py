@@ -252,9 +252,20 @@ def test_range_not_one_change_each_way(run, tmp_path, change):
 def test_range_current_not_positive(run, tmp_path):
     path = run / "spec" / "range" / "tt" / "range.tsv"
     table = np.loadtxt(path, skiprows=1)
-    table[50, 1] = 0
+    table[60, 1] = 0
     write_table(path, ("time", "iout1", "range_high"), table)
     fails(run, tmp_path, "not positive")
+
+
+def test_range_spike_below_zero_at_an_edge(run, tmp_path):
+    path = run / "spec" / "range" / "tt" / "range.tsv"
+    table = np.loadtxt(path, skiprows=1)
+    table = np.insert(table, 11, [2e-6, -15e-9, 1.0], axis=0)
+    write_table(path, ("time", "iout1", "range_high"), table)
+    time, current, (rise, fall) = plots.read_range(path.parent)
+    assert current.min() == pytest.approx(-15e-9)
+    assert rise == pytest.approx(0.0, abs=1e-9)
+    plots.write_plots(run, "test run", tmp_path)
 
 
 def test_no_spec_folder(tmp_path):

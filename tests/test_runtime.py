@@ -73,7 +73,17 @@ def test_compared_gives_each_ratio_and_the_total(tmp_path):
     assert "   * - all\n     - 102.0\n     - 21.0\n     -\n     - 54.0\n     - 11.0\n     - 1.89\n" in text
 
 
-@pytest.mark.parametrize("landed", [[("core", 120.0, 60.0)], [("core", 120.0, 60.0), ("model", 1.0, 1.0)],
+def test_compared_marks_a_step_the_landed_commit_lacks(tmp_path):
+    steps = write_record(tmp_path / "run.tsv", [("core", 120.0, 60.0), ("bank", 60.0, 30.0), ("volbias", 6000.0, 1200.0)])
+    base = write_record(tmp_path / "landed.tsv", [("volbias", 3000.0, 600.0), ("core", 240.0, 60.0)])
+    text = runtime.compared(steps, base)
+    assert "   * - bank\n     - 1.0\n     - 0.5\n     - 0\n     - new step\n     -\n     -\n" in text
+    assert "   * - all\n     - 103.0\n     - 21.5\n     -\n     - 54.0\n     - 11.0\n     - 1.91\n" in text
+
+
+@pytest.mark.parametrize("landed", [[("core", 120.0, 60.0), ("model", 1.0, 1.0)],
+                                    [("core", 120.0, 60.0), ("volbias", 3000.0, 600.0), ("model", 1.0, 1.0)],
+                                    [("core", 120.0, 60.0), ("core", 120.0, 60.0), ("volbias", 3000.0, 600.0)],
                                     [("core", 0.0, 60.0), ("volbias", 3000.0, 600.0)]])
 def test_compared_refuses_records_that_do_not_match(tmp_path, landed):
     steps = write_record(tmp_path / "run.tsv", [("core", 120.0, 60.0), ("volbias", 6000.0, 1200.0)])

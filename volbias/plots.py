@@ -20,6 +20,7 @@ SUPPLIES = (1.1, 1.2, 1.3)
 SUPPLY_STYLES = {1.1: (0, (2, 2)), 1.2: "-", 1.3: (0, (6, 2))}
 MARGIN = 0.3
 BAND = (1.0, 10e3)
+EDGE_SPIKE = 5e-6       # the switching spikes at a range change end well within this
 
 SIZE = (6.0, 3.8)
 DPI = 100
@@ -174,15 +175,22 @@ def read_range(folder):
     table = _columns(path, ["time", "iout1", "range_high"])
     time, current, level = table["time"], table["iout1"], table["range_high"]
     _rising(path, time)
-    if np.any(current <= 0):
-        raise InputError(f"{path} holds a current that is not positive")
 
     # range_high low, high and low again: one change each way
     high = level > 0.5
     changes = np.flatnonzero(np.diff(high.astype(int)))
     if high[0] or changes.size != 2:
         raise InputError(f"{path} does not hold range_high rising once and falling once")
-    return time, current, (time[changes[0] + 1], time[changes[1] + 1])
+    edges = (time[changes[0] + 1], time[changes[1] + 1])
+
+    # the spikes at the edges can swing output 1 below zero for a moment
+    if np.any(current[settled(time, edges)] <= 0):
+        raise InputError(f"{path} holds a current that is not positive away from the edges")
+    return time, current, edges
+
+
+def settled(time, edges):
+    return np.all([np.abs(time - edge) > EDGE_SPIKE for edge in edges], axis=0)
 
 
 def read_run(run_folder):
@@ -299,9 +307,7 @@ def draw_range(axes, data):
 
     # the switching edges kick output 1 for well under a microsecond; the axis shows the
     # settling and says that those spikes leave it
-    settled = [current[np.all([np.abs(time - edge) > 5e-6 for edge in edges], axis=0)]
-               for time, current, edges in data.values()]
-    top = 1.3 * max(values.max() for values in settled)
+    top = 1.3 * max(current[settled(time, edges)].max() for time, current, edges in data.values())
     axes.set_ylim(0, top * 1e9)
     if any(current.max() > top for _, current, _ in data.values()):
         axes.text(0.01, 0.97, "spikes at the edges, under 1 us long, run off the axis",

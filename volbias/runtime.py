@@ -11,8 +11,9 @@ HEADER = """CPU time
 
 The steps below are those of {run},
 on a machine with {cores} cores. CPU time is the user and system time of the step's
-processes and every process that they waited for, as the kernel counts it, so it does not
-depend on how many runs went on at once. Wall time is the elapsed time of the step on
+processes and every process that they waited for, as the kernel counts it. Runs that
+share the cores each count more of it than a run alone, so two records are compared only
+when their runs shared the machine alike. Wall time is the elapsed time of the step on
 that machine, and the decoder synthesis and the layout build are left out of both.
 
 """
@@ -75,21 +76,29 @@ def table(steps):
 
 
 def compared(steps, base):
-    """The table of one run beside the landed commit's run of the same steps, with the ratio of CPU time."""
+    """The table of one run beside the landed commit's run, with the ratio of CPU time.
+
+    A step that the landed commit lacks has no landed figures; a landed step missing here fails.
+    """
     labels = [step[0] for step in steps]
-    if sorted(labels) != sorted(step[0] for step in base) or len(set(labels)) != len(labels):
+    missing = [step[0] for step in base if step[0] not in labels]
+    if missing or len(set(labels)) != len(labels) or len({step[0] for step in base}) != len(base):
         raise ValueError(f"the two records hold different steps: {labels} against {[step[0] for step in base]}")
     landed = {step[0]: step for step in base}
     lines = _header(COLUMNS + ("Landed CPU time (min)", "Landed wall time (min)", "CPU ratio"))
-    rows = [(label, cpu, wall, status, *landed[label][1:3]) for label, cpu, wall, status in steps]
+    rows = [(label, cpu, wall, status, *(landed[label][1:3] if label in landed else (None, None)))
+            for label, cpu, wall, status in steps]
     total = ("all", sum(row[1] for row in rows), sum(row[2] for row in rows), None,
-             sum(row[4] for row in rows), sum(row[5] for row in rows))
+             sum(step[1] for step in base), sum(step[2] for step in base))
     for label, cpu, wall, status, base_cpu, base_wall in rows + [total]:
+        lines += [f"   * - {label}", f"     - {cpu / 60:.1f}", f"     - {wall / 60:.1f}",
+                  f"     - {'' if status is None else status}".rstrip()]
+        if base_cpu is None:
+            lines += ["     - new step", "     -", "     -"]
+            continue
         if base_cpu <= 0:
             raise ValueError(f"the landed commit's {label} took no CPU time")
-        lines += [f"   * - {label}", f"     - {cpu / 60:.1f}", f"     - {wall / 60:.1f}",
-                  f"     - {'' if status is None else status}".rstrip(), f"     - {base_cpu / 60:.1f}",
-                  f"     - {base_wall / 60:.1f}", f"     - {cpu / base_cpu:.2f}"]
+        lines += [f"     - {base_cpu / 60:.1f}", f"     - {base_wall / 60:.1f}", f"     - {cpu / base_cpu:.2f}"]
     return "\n".join(lines) + "\n"
 
 

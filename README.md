@@ -48,7 +48,7 @@ the pins rises by about 1.7%. The top subcircuit is
 `.subckt volbias vdd vss trim0 trim1 trim2 trim3 trim4 trim5 range_high iout1 iout2 iout3 iout4`
 in circuits/volbias.spice. The production trim reads output 1 at 1.2 V and 27 C, steps
 one code at a time from the reset code toward 20 nA until the error changes sign, and
-keeps the better of the last two codes (volbias/trim.py). At tt it keeps code +4.
+keeps the better of the last two codes (volbias/trim.py). At tt it keeps code +3.
 
 ## Output range
 
@@ -70,98 +70,135 @@ complementary lines range_on and range_off; after reset range_on is low.
 
 Output 1 at each corner as range_high rises and falls while the macro runs, at the code
 that the production trim keeps, with the trim and range pins driven through 1 kohm on 1 ns
-edges (range bench, .ci/run of a clean clone of commit 89a4d21, with the core extracted
-from its layout and the bank, start-up and routed decoder simulated from their netlists).
-Going up it settles within 5% in 79 to 100 us, going down in 170 to 212 us, because the
-bank's gate capacitance on vbn then discharges through the reference's own 20 nA. On
-range_high falling, output 1 carries a spike of 0.6 to 1.4 uA peak and 2.5 to 3.3 fC for
-well under a microsecond; on rising, one of about 10 nA peak and -0.1 to -4.2 fC
-(datasheet, Output range).
+edges (range bench, .ci/run of a clean clone of commit 218b559, with the core, the bank and
+the start-up extracted from their layouts and the routed decoder simulated from its
+netlist). Going up it settles within 5% in 79 to 99 us, going down in 172 to 214 us,
+because the bank's gate capacitance on vbn then discharges through the reference's own
+20 nA. On range_high falling, output 1 carries a spike of 0.39 to 1.04 uA peak and 3.3 to
+4.5 fC for well under a microsecond; on rising, one of 50 to 136 nA peak and -0.3 to
+-0.8 fC (datasheet, Output range).
 
 ## Layout
 
-The cell core (the beta multiplier with its trim string) is drawn by layout/core.py and
-layout/trim_array.py with the kit's PCells. It measures 142.6 by 206.6 um. The start-up,
-the mirror bank and the decoder are simulated from their netlists.
+The core, the mirror bank and the start-up are drawn by short klayout.db scripts with the
+kit's PCells (layout/core.py with layout/trim_array.py, layout/mirror_bank.py and
+layout/startup.py, on the shared primitives of layout/draw.py), and every port is labelled
+on metal in each top cell. `make layout` writes their GDS into build/layout, and
+`make layout-image` draws the pictures below. The decoder is simulated from its routed
+netlist.
+
+| Cell | Size | Area |
+|---|---|---|
+| core | 142.6 by 205.7 um | 29,338 um2 |
+| mirror_bank | 216.5 by 147.3 um | 31,884 um2 |
+| startup | 51.4 by 16.2 um | 832 um2 |
 
 ![drawn core](doc/img/core_layout.png)
 
-The picture is made by `make layout-image`. From the bottom: the string of 63 units and
-20 base bars in two rows of straight 0.5 um rhigh bars at a 2.4 um pitch with end
-dummies, each switch beside its unit; the follower and diode rows; the 5 x 5 array of
-8/20 units with M1 in the centre, M2 around it and a ring of dummies; the NMOS cascodes
-beside the 50 by 50 um MIM; the PMOS cascodes and the interdigitated PMOS mirror.
+The core, from the bottom: the string of 63 units and 20 base bars in two rows of straight
+0.5 um rhigh bars at a 2.4 um pitch with end dummies, each switch beside its unit; the
+follower and diode rows; the 5 x 5 array of 8/20 units with M1 in the centre, M2 around it
+and a ring of dummies; the NMOS cascodes beside the 50 by 50 um MIM; the PMOS cascodes and
+the interdigitated PMOS mirror.
+
+![drawn mirror bank](doc/img/mirror_bank_layout.png)
+
+The bank, from the bottom: the reference and the four sinks as twelve 1.75/200 fingers in
+the order dummy, r, 1, 2, 3, 4, 4, 3, 2, 1, r, dummy between substrate-tap strips, so that
+every device's centroid is the row's centre. Above them the ten 24/8 cascodes stand in the
+same order, and beside them, in an n-well of their own, the 2/40 PMOS copy fingers: the
+cascode bias copy, then the five copy units and the ballast mirrored about an n-well tap
+across the middle (b g g 4 3 2 1 0, tap, 0 1 2 3 4 g g), with a dummy beside every tap.
+The top row holds the copy units' source switches, cascodes and pull-downs, the bias
+cascode, the four 0.3/100 diode fingers of the cascode bias and their switches. The 200 um
+sink fingers set the cell's width, and the copy row its height. The schematic
+(circuits/mirror_bank.spice) is written in the drawn fingers, so LVS and the extracted
+simulation compare like with like.
+
+![drawn start-up](doc/img/startup_layout.png)
+
+The start-up holds its three PMOS devices in an n-well and the 15 by 15 um MIM of its kick
+over the x injector's row.
 
 ## Results
 
 The figures below come from the `signoff run` that `.ci/run` made on a clean clone of
-commit 89a4d21 with an empty HOME, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.1 V,
+commit 218b559 with an empty HOME, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.1 V,
 0 C, wcs passives) and fast_hot (ff, 1.3 V, 70 C, bcs passives), with 30 fixed seeds where
-a row has samples. The core is extracted from its layout (capacitance only), and the
-start-up, the bank and the routed decoder are simulated from their netlists. Its verdict
-was SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, whose one failing row,
-range_switch_slow_edges, stands on the pending list with a 'tool:' reason beside the three
-blocks not yet drawn. Every row of the landed commit 5d85e1b gave the same figure in its own
-.ci/run made beside this one, but for changes under 0.01 us in range_switch and under
-0.001 percentage point in function. Ranges run from the least to the greatest value over the corners and seeds,
-and the last column names where the worst figure fell. Rows marked model come from the
-error model against the transistors, and rows marked flow from the stock OpenROAD flow.
-doc/datasheet.rst gives the model's terms, the yield of both ranges, the noise by block,
-the range change, the decoder's flow and the curves.
+a row has samples. Every bench of the macro simulates the core, the mirror bank and the
+start-up extracted from their layouts (capacitance only) and the routed decoder from its
+netlist. The verdict was SIGNOFF PASS for the core, the bank and the start-up, and SIGNOFF
+OPEN for the macro, whose one failing row, range_switch_slow_edges, stands on the pending
+list with a 'tool:' reason. Ranges run from the least to the greatest value over the
+corners and seeds, and the last column names where the worst figure fell. Rows marked
+model come from the error model against the transistors, and rows marked flow from the
+stock OpenROAD flow. doc/datasheet.rst gives the model's terms, the yield of both ranges,
+the noise by block, the range change, the decoder's flow and the curves.
 
 Low range (range_high = 0), the specification's rows, with the four high-range copy units
 present and off:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| function_typical | -3 to 3% | +0.52% | tt |
-| function | -3 to 3% | -0.36 to +0.52% | tt |
-| trimmed_output | -3 to 3% | -0.86 to +0.80% | slow_cold, 27 C |
-| trimmed_output_mismatch | -3 to 3% | -1.12 to +1.29% | fast_hot seed 8, 27 C |
-| drift | -25 to 35% | -14.9 to +27.1% | slow_cold |
-| trim_step | 0.5 to 2% | 1.68 to 1.73% | tt |
-| trim_step_mismatch | 0.5 to 2% | 1.58 to 1.86% | tt seed 7 |
-| untrimmed | at least 2 codes | 5 | slow_cold |
-| untrimmed_mismatch | at least 2 codes | 3 | slow_cold seed 3 |
-| mismatch_out2 to mismatch_out4 | sigma at most 1% | 0.48, 0.48, 0.39% | tt, 30 seeds |
-| startup | at most 1000 us | 195 to 301 us | slow_cold |
-| startup_quiet | at most 0.2 nA | 0.0077 nA | fast_hot |
+| function_typical | -3 to 3% | +0.53% | tt |
+| function | -3 to 3% | -0.49 to +0.53% | tt |
+| trimmed_output | -3 to 3% | -0.83 to +0.79% | slow_cold, 27 C |
+| trimmed_output_mismatch | -3 to 3% | -1.22 to +1.23% | fast_hot seed 21, 27 C |
+| drift | -25 to 35% | -15.0 to +27.1% | slow_cold |
+| trim_step | 0.5 to 2% | 1.69 to 1.72% | slow_cold |
+| trim_step_mismatch | 0.5 to 2% | 1.61 to 1.86% | tt seed 20 |
+| untrimmed | at least 2 codes | 6 | slow_cold and fast_hot |
+| untrimmed_mismatch | at least 2 codes | 4 | slow_cold seed 3 |
+| mismatch_out2 to mismatch_out4 | sigma at most 1% | 0.42, 0.43, 0.47% | tt, 30 seeds |
+| startup | at most 1000 us | 209 to 322 us | slow_cold |
+| startup_quiet | at most 0.2 nA | 0.0065 nA | fast_hot |
 | core_loop_stability | at most 1 dB | 0 dB | every corner |
-| supply_current | at most 150 nA | 102.6 nA | tt, code +4 |
-| model_agreement (model) | -3 to 3% | +0.01 to +0.38% | slow_cold |
+| supply_current | at most 150 nA | 102.5 nA | tt, code +3 |
+| model_agreement (model) | -3 to 3% | +0.04 to +0.40% | slow_cold |
 | yield (model, stretch) | at least 99% | 100% | 1000 model dies |
-| noise (stretch) | at most 1% | 0.054 to 0.082% | slow_cold |
+| noise (stretch) | at most 1% | 0.054 to 0.081% | slow_cold |
 | decoder_bench, decoder_reset | 0 | 0 failures, 0 unknown outputs | RTL and routed netlist |
 | decoder_setup (flow) | at least 0 ns | 46.42 ns | slow Liberty |
 | decoder_hold (flow) | at least 0 ns | 52.03 ns | fast Liberty |
 | decoder_routed (flow) | no violation | 0 | detailed router |
-| core_headroom (own row) | at least 0 mV over 4 UT + 50 mV | 61.2 mV | fast_hot |
-| core_vds_match (own row) | at most 15 mV | 9.7 mV | fast_hot |
-| core_cascode_bias (own row) | at most 15 mV over 1.1 to 1.3 V | 0.40 mV | fast_hot |
+| core_headroom (own row) | at least 0 mV over 4 UT + 50 mV | 62.6 mV | fast_hot |
+| core_vds_match (own row) | at most 15 mV | 9.6 mV | fast_hot |
+| core_cascode_bias (own row) | at most 15 mV over 1.1 to 1.3 V | 0.37 mV | fast_hot |
 
 High range (range_high = 1), the project's own rows, read at the code that the low range's
 trim keeps:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| high_range_output | within 3% of 100 nA | -1.71 to +1.26% | tt seed 14, 27 C |
-| high_range_compliance | at most 1% | 0.17 to 0.31% | fast_hot, 27 C |
-| high_range_mismatch (out2 to out4) | sigma below 1% | 0.33, 0.33, 0.27% | tt, 30 seeds |
+| high_range_output | within 3% of 100 nA | -1.98 to +1.50% | tt seed 6, 27 C |
+| high_range_compliance | at most 1% | 0.17 to 0.29% | fast_hot, 27 C |
+| high_range_mismatch (out2 to out4) | sigma below 1% | 0.31, 0.30, 0.32% | tt, 30 seeds |
 | high_range_drift | -25 to 35% | -14.9 to +26.8% | slow_cold |
-| range_switch (pins on 1 ns edges) | at most 500 us | 79 to 212 us | slow_cold, reset code, 1 to 0 |
+| range_switch (pins on 1 ns edges) | at most 500 us | 79 to 214 us | slow_cold, reset code, 1 to 0 |
 | range_switch_slow_edges (100 ns edges) | at most 500 us | not simulated: ngspice stops (pending, 'tool:') | every corner |
-| range_switch_stepped_edges (100 ns edges in 1 ns pieces, stands in) | at most 500 us | 79 to 212 us | slow_cold, reset code, 1 to 0 |
-| high_range_startup | at most 1000 us | 88 to 235 us | slow_cold |
-| high_range_supply | at most 200 nA | 183.9 nA | tt, code +4 |
-| model_agreement_high (model) | within 3% | +0.01 to +0.39% | slow_cold |
+| range_switch_stepped_edges (100 ns edges in 1 ns pieces, stands in) | at most 500 us | 79 to 214 us | slow_cold, reset code, 1 to 0 |
+| high_range_startup | at most 1000 us | 100 to 231 us | slow_cold |
+| high_range_supply | at most 200 nA | 183.9 nA | tt, code +3 |
+| model_agreement_high (model) | within 3% | +0.02 to +0.40% | slow_cold |
 
-The untrimmed output sits 5 codes from the top end at slow_cold and 7 from the bottom end
-at fast_hot (the codes bench prints both ends). In the model, all 1000 model dies met every
-row that the model judges, in both ranges. Output 1 settles within 1% in 66 to 69 us after
-a step of one trim code and in at most 525 us after a step across the whole range, on 1 ns
-edges and on 100 ns edges written in 1 ns pieces alike (range and range_stepped_edges
-benches), so a tester waits 70 us between a step of the production trim and its reading,
-and 530 us after a step across the range.
+The untrimmed output sits 6 codes from the top end at slow_cold and 6 from the bottom end
+at fast_hot (the codes bench prints both ends), since the string's base is 1.75 Mohm. In
+the model, all 1000 model dies met every row that the model judges, in both ranges. Output
+1 settles within 1% in 67 to 71 us after a step of one trim code and in at most 531 us
+after a step across the whole range, on 1 ns edges and on 100 ns edges written in 1 ns
+pieces alike (range and range_stepped_edges benches), so a tester waits 75 us between a
+step of the production trim and its reading, and 540 us after a step across the range.
+
+Beside this run, the .ci/run of a clean clone of the landed commit e2ca517 (core extracted,
+the bank and the start-up from their schematics with estimated wire loads) was made on the
+same machine. The base of 1.75 Mohm, in place of 1.78, moved the trimmed codes by one (+3
+at tt, +15 at slow_cold and -12 at fast_hot) and gave the top end at slow_cold its sixth
+count (untrimmed 5 to 6, untrimmed_mismatch 3 to 4). The extracted start-up's kick node
+carries about 23 fF against the 5 fF of its old estimate, and the start-up took 209 to
+322 us against 195 to 301 us, and 100 to 231 us in the high range against 88 to 235 us. The extracted bank's devices are numbered anew, so its mismatch
+samples are another draw of the same 30 seeds: mismatch_out2 to out4 read 0.42, 0.43 and
+0.47% against 0.48, 0.48 and 0.39%. Every other row moved by under 0.3 percentage point,
+3 us, 1.5 mV or 0.1 nA.
 
 With the trim and range pins on plain 100 ns edges, ngspice 45 stops the range bench with
 a timestep too small at every corner. The node that it names, t32, is only the first node
@@ -174,66 +211,82 @@ happens. The row stays open with a 'tool:' reason, and the same edges written in
 pieces stand in (Design failures, "Slow pin edges stop ngspice").
 
 The kit draws the rhigh mismatch deviations with a mean of one standard deviation, so the
-30 seeds' untrimmed mean sits 1.21 to 1.26% below the nominal run at every corner (codes
+30 seeds' untrimmed mean sits 1.39 to 1.52% below the nominal run at every corner (codes
 bench); the datasheet states it beside the mismatch results.
 
-The drawn core has its own configuration, signoff/core.toml, which judges the extracted
-core alone at the three corners and at the four crossings of doc/crossings.rst. In the
-same CI run it ended in SIGNOFF PASS.
+Each drawn block has its own configuration, which judges its extraction alone. In the same
+CI run all three ended in SIGNOFF PASS. signoff/core.toml runs the core at the three
+corners and at the four crossings of doc/crossings.rst. signoff/mirror_bank.toml feeds the
+bank alone from a PMOS diode carrying 20 nA on vbp and one carrying 10 nA on vcp, with
+range_on and range_off through 1 kohm and every output held at vdd / 2 (bench bank).
+signoff/startup.toml runs the drawn start-up with the core and the bank included as
+schematics by its deck and the decoder's routed netlist (bench startup).
+
+| Check or row | Limit | core | mirror_bank | startup |
+|---|---|---|---|---|
+| DRC (the kit's KLayout deck) | no error | no error | no error | no error |
+| LVS (Magic and netgen, sizes within 1%) | match | match, 173 devices and 69 ports | match, 66 devices and 10 ports | match, 4 devices and 4 ports |
+| core_trim_step | 0.5 to 2% | 1.61 to 1.72% over the corners and crossings | | |
+| drawn_headroom (own row) | at least 0 mV | 23.3 mV (ff with wcs passives) | | |
+| drawn_vds_match (own row) | at most 15 mV | 13.1 mV (ff with wcs passives) | | |
+| bank_mismatch_out2 to out4 | sigma at most 1% | | 0.43, 0.50, 0.37% (tt, 30 seeds) | |
+| bank_high_mismatch_out2 to out4 (own rows) | sigma at most 1% | | 0.31, 0.36, 0.26% (tt, 30 seeds) | |
+| bank_high_ratio (own row) | -3 to 3% | | -1.37 to -0.05% (fast_hot) | |
+| startup_drawn | at most 1000 us | | | 201 to 307 us (slow_cold) |
+| startup_quiet_drawn | at most 0.2 nA | | | 0.0065 nA (fast_hot) |
+| extracted wiring | | 1097 fF | 1580 fF | 42 fF |
+| area | | 29,338 um2 | 31,884 um2 | 832 um2 |
+
+Fed with 20 nA, the bank's output 1 carries 19.53 nA at tt, 19.72 nA at slow_cold and
+18.86 nA at fast_hot, where the five 3.5/200 gates on vbn draw their leakage from the
+reference's copy; the model carries that term (I_gn).
 
 `make crossings` at commit cbf1dde (Crossings) ran every block's bench, with the core
 extracted and the other blocks from their netlists, at the four crossings with both ranges,
-and met every row that it judges there, the function bench at ss_bcs included. The range
-bench on plain 100 ns edges stopped at all four, as at the sign-off corners, and the
-start-up at slow_cold with the code at +31 stopped 2.6 us into its supply ramp with the same
-NaN in ngspice. Both stay on the pending list with a 'tool:' reason.
-
-| Check or row | Limit | Result |
-|---|---|---|
-| DRC (the kit's KLayout deck) | no error | no error |
-| LVS (Magic and netgen, sizes within 1%) | match | match, 173 devices and 69 ports |
-| core_trim_step | 0.5 to 2 % | 1.59 to 1.72 % over the corners and crossings |
-| drawn_headroom (own row) | at least 0 mV | 22.0 mV (ff with wcs passives) |
-| drawn_vds_match (own row) | at most 15 mV | 13.2 mV (ff with wcs passives) |
-| area | | 29,461 um2 |
+and met every row that it judges there, the function bench at ss_bcs included. It was not
+run again with the bank and the start-up drawn. The range bench on plain 100 ns edges
+stopped at all four, as at the sign-off corners, and the start-up at slow_cold with the code
+at +31 stopped 2.6 us into its supply ramp with the same NaN in ngspice. Both stay on the
+pending list with a 'tool:' reason.
 
 Every planted fault was caught in that run: trim_line_swapped by trim_step (2.84% at
-fast_hot) and core_trim_step, decoder_off_by_one by decoder_bench (506 failures),
-bank_copy_slip, a 3.4/200 reference, by model_agreement (-3.16% at tt) and
-reversed_unit_lengths by LVS and core_trim_step, and 433 tests passed. Its cost is judged
-against the landed commit's, run beside it: the two .ci/run of clean clones of 89a4d21 and
-5d85e1b, started together on one machine with 8 cores, took 136.1 and 123.8 CPU-minutes by
-the runtime record (CPU time), a ratio of 1.10, and 35.5 and 35.2 minutes while
-sharing the cores. At that ratio the review's clean-clone run of 5d85e1b (93.1 CPU-minutes,
-16.7 minutes) puts this commit at about 102 CPU-minutes and 18 minutes, inside the budget
-of 150 CPU-minutes and 30 minutes. A later clean-clone run of commit 24409a0 (documents and
-pending reasons changed since 89a4d21) alone on the same machine ended the same way, with
-433 tests passed, in 122.2 CPU-minutes and 19.2 minutes under /usr/bin/time.
+fast_hot) and core_trim_step (3.19% at ff with wcs passives), decoder_off_by_one by
+decoder_bench (506 failures), bank_copy_slip, a 3.3/200 reference made in the schematic and
+in the layout alike, by model_agreement (-5.32 to -6.63%, outside the limit at every
+corner) and reversed_unit_lengths by LVS and core_trim_step, and 471 tests passed. Its cost
+is judged against the landed commit's, run beside it: the two .ci/run of clean clones of
+218b559 and e2ca517, started together on one machine with 8 cores, took 155.7 and 142.3
+CPU-minutes by the runtime record (CPU time), a ratio of 1.09, and 42.0 and 39.1 minutes
+while sharing the cores. The landed commit's benches are those of 89a4d21, which took 1.10
+times the CPU time of 5d85e1b beside it, so the review's clean-clone run of 5d85e1b (93.1
+CPU-minutes, 16.7 minutes) puts this commit at about 112 CPU-minutes and 18 minutes, inside
+the budget of 150 CPU-minutes and 30 minutes.
 
 ## Use
 
 The project needs the `signoff` command of this machine kind, which judges every row
 at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
-The pending list holds the three blocks whose locked limits have no configuration yet
-(mirror_bank, startup and macro, not yet drawn) and two cases that ngspice cannot simulate,
-each with a reason that starts with 'tool:': range_switch_slow_edges, which makes the
-macro's configuration end in SIGNOFF OPEN, and the start-up at slow_cold with code +31 from
-make crossings. The core's configuration ends in SIGNOFF PASS.
+The pending list holds the assembled macro, whose locked limits (signoff/macro.limits.toml)
+have no configuration until the top cell is drawn, and two cases that ngspice cannot
+simulate, each with a reason that starts with 'tool:': range_switch_slow_edges, which makes
+the macro's configuration end in SIGNOFF OPEN, and the start-up at slow_cold with code +31
+from make crossings. The configurations of the core, the bank and the start-up end in
+SIGNOFF PASS.
 
 On a fresh machine of this kind two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages, builds the decoder through the OpenROAD flow, draws the core, and runs the whole macro at typical from its supply ramp, printing the four outputs and the supply current |
+| `make sim` | installs the Python packages, builds the decoder through the OpenROAD flow, draws the core, the bank and the start-up, and runs the whole macro at typical from its supply ramp, printing the four outputs and the supply current |
 | `make test` | the same set-up and the layout, then `signoff run` on each configuration in signoff/ with its CPU time recorded, the pending list, and pytest |
 
 | Other target | What it does |
 |---|---|
 | `make flow` | synthesises rtl/trim_decoder.sv with yosys and places and routes it with the stock OpenROAD flow of $FLOW_HOME into build/flow |
 | `make decoder` | runs the flow if needed and writes the routed netlist (build/decoder/trim_decoder.v) for the Icarus testbench and its SPICE with every placed cell (build/decoder/trim_decoder.spice), which the macro simulates as the kit's transistors |
-| `make layout` | draws the core and writes build/layout/core.gds |
-| `make layout-image` | writes doc/img/core_layout.png from that GDS |
+| `make layout` | draws the core, the mirror bank and the start-up into build/layout/core.gds, mirror_bank.gds and startup.gds |
+| `make layout-image` | writes doc/img/core_layout.png, mirror_bank_layout.png and startup_layout.png from those GDS |
 | `make crossings` | runs each block's bench at the crossings outside CI and writes doc/crossings.rst |
 | `make cpu-doc RUN="..."` | writes doc/cpu_time.rst from the CPU record of the last `make test` |
 | `make plots RUN="..."` | draws the datasheet's curves into doc/img from the run folders of the last `make test` |
@@ -245,12 +298,12 @@ One bench alone at one corner runs as `signoff sim signoff/volbias.toml BENCH --
 | Folder | Content |
 |---|---|
 | circuits/ | core, trim_array, startup, mirror_bank and the top volbias, one subcircuit a file |
-| layout/ | the drawing of the core and its trim string, and the script of its picture |
+| layout/ | the drawings of the core with its trim string, the mirror bank and the start-up, their shared primitives, and the script of their pictures |
 | rtl/, tb/ | trim decoder and its self-checking Icarus testbench |
 | flow/ | decoder synthesis, the OpenROAD flow's settings, constraints and grid, and the netlist conversion |
 | benches/ | ngspice decks, their Python posts and the Python command benches |
 | volbias/ | error model, trim procedure, measurements, ngspice session, bench helpers, the datasheet's plots and the CPU time record |
 | crossings/ | the crossing corners, which the core's configuration also includes, and the configuration and runner of the crossings |
-| signoff/ | locked limits, the two configurations, the locked limits of the three blocks not yet drawn (mirror_bank, startup, macro) and the pending list |
+| signoff/ | locked limits, the configurations of the macro, the core, the mirror bank and the start-up, the locked limits of the assembled macro, which has no configuration yet, and the pending list |
 | tests/ | pytest, planted faults (faults/) and inputs written here (cases/) |
 | doc/ | datasheet, design review table, design failures, crossings, CPU time and the pictures |
