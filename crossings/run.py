@@ -36,8 +36,9 @@ The trim, drift and mismatch benches read both ranges, startup_high starts the m
 high range, and range changes the range and the code while the macro runs, with the pins on
 1 ns edges, on 100 ns edges (range_slow_edges) and on 100 ns edges written in 1 ns pieces
 (range_stepped_edges).
-Every figure comes from the macro at commit {commit}, with its core extracted from the drawn
-layout and the other blocks as schematics, run as the command above each block shows.
+Every figure comes from the macro at commit {commit}, with its core, mirror bank and start-up
+extracted from their drawn layouts and the decoder's routed netlist, run as the command above
+each block shows.
 A row that a run misses, and a run that fails, is listed as printed. The drawn core is also
 held to its own rows at these four corners in every CI run (signoff/core.toml).
 
