@@ -222,8 +222,9 @@ the production trim and its reading.
      - 262
 
 A trim register far from the macro can drive the pins with slower edges. ngspice 45 cannot
-finish the same run with the pins on plain 100 ns edges: at every corner the transient stops
-with a timestep too small, because one Newton iterate diverges at a long step and ngspice
+finish the same run with the pins on plain 100 ns edges: at the three sign-off corners, and
+at ss_hot and ss_bcs of the four crossings (make crossings at commit d5c46ad), the transient
+stops with a timestep too small, because one Newton iterate diverges at a long step and ngspice
 does not return its OSDI devices to the last accepted solution (Design failures, "Slow pin
 edges stop ngspice"). The row range_switch_slow_edges therefore stays open with a reason
 that starts with 'tool:'. In its place the bench range_stepped_edges writes each 100 ns edge

@@ -321,13 +321,15 @@ failures. Rows 17 to 38 name their own runs.
      - low
      - crossings/run.py runs the high range's benches (range, range_slow_edges,
        range_stepped_edges, startup_high) beside the benches that read both ranges. make
-       crossings at commit cbf1dde met every row that it judges at the four crossings, the
-       function bench at ss_bcs included. range_slow_edges stopped at all four, as at the
-       sign-off corners, and the start-up at slow_cold with code +31 stopped 2.6 us into
-       its ramp, both with every node NaN in ngspice (design failures, "Slow pin edges
-       stop ngspice" and "Start-up at code +31 stops at slow_cold"); both stay on the
-       pending list with a 'tool:' reason.
-     - make crossings (the Crossings document, commit cbf1dde).
+       crossings at commit d5c46ad, with the core, the bank and the start-up extracted, met
+       every row that it judges at the four crossings, the function bench at ss_bcs
+       included, and the start-up at slow_cold with code +31, which had stopped in ngspice
+       at commit cbf1dde, settled in 284 us (design failures, "Start-up at code +31 stops
+       at slow_cold"). range_slow_edges ran through at ff_hot_low and ff_wcs and stopped at
+       ss_hot and ss_bcs with every node NaN in ngspice, as at the sign-off corners (design
+       failures, "Slow pin edges stop ngspice"); it stays on the pending list with a
+       'tool:' reason.
+     - make crossings (the Crossings document, commit d5c46ad).
    * - 32
      - The model missed 1.9% at fast_hot.
      - model_agreement was +0.84% (slow_cold), +0.89% (tt) and +1.90% (fast_hot), so a

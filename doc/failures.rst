@@ -579,8 +579,11 @@ entry above, so one Newton iterate diverged while vdd was near 0.3 V and ngspice
 leave it. With the core's schematic it stopped 1.6 us into the ramp. At commit 772825a,
 before the high range, the same case settled in 291 us. At code -32, and at fast_hot with
 either code, the start-up met its rows. The run stops before the core could start, so it
-says nothing of the start-up circuit, but the case cannot be simulated, and it stays on the
-pending list with a reason that starts with 'tool:'.
+says nothing of the start-up circuit, but the case could not be simulated, and it stood on the
+pending list with a reason that started with 'tool:'. In ``make crossings`` at commit d5c46ad,
+with the core, the bank and the start-up extracted, the same case settled in 284 us with
+0.0006 nA drawn once settled, so it left the pending list; the simulator fault itself stays
+in the range bench on plain 100 ns edges (entry above).
 
 Mirror bank and start-up drawn
 ==============================

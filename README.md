@@ -241,13 +241,16 @@ Fed with 20 nA, the bank's output 1 carries 19.53 nA at tt, 19.72 nA at slow_col
 18.86 nA at fast_hot, where the five 3.5/200 gates on vbn draw their leakage from the
 reference's copy; the model carries that term (I_gn).
 
-`make crossings` at commit cbf1dde (Crossings) ran every block's bench, with the core
-extracted and the other blocks from their netlists, at the four crossings with both ranges,
-and met every row that it judges there, the function bench at ss_bcs included. It was not
-run again with the bank and the start-up drawn. The range bench on plain 100 ns edges
-stopped at all four, as at the sign-off corners, and the start-up at slow_cold with the code
-at +31 stopped 2.6 us into its supply ramp with the same NaN in ngspice. Both stay on the
-pending list with a 'tool:' reason.
+`make crossings` at commit d5c46ad (Crossings) ran every block's bench, with the core, the
+bank and the start-up extracted and the decoder's routed netlist, at the four crossings with
+both ranges, and met every row that it judges there: function -0.61 to +0.83%, startup 172
+to 339 us, high_range_startup 154 to 212 us, range_switch 79 to 218 us, core_headroom 22 mV
+at ff_wcs, untrimmed 7 spare counts at ff_hot_low. The start-up at the ends of the trim code
+settled in 189 to 365 us, at slow_cold with code +31 too (284 us), which had stopped in
+ngspice at commit cbf1dde with the core alone extracted. The range bench on plain 100 ns
+edges ran through at ff_hot_low and ff_wcs (79 to 218 us) and stopped at ss_hot and
+ss_bcs, as at the sign-off corners, so range_switch_slow_edges stays on the pending list
+with a 'tool:' reason.
 
 Every planted fault was caught in that run: trim_line_swapped by trim_step (2.84% at
 fast_hot) and core_trim_step (3.19% at ff with wcs passives), decoder_off_by_one by
@@ -268,10 +271,9 @@ The project needs the `signoff` command of this machine kind, which judges every
 at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 The pending list holds the assembled macro, whose locked limits (signoff/macro.limits.toml)
-have no configuration until the top cell is drawn, and two cases that ngspice cannot
-simulate, each with a reason that starts with 'tool:': range_switch_slow_edges, which makes
-the macro's configuration end in SIGNOFF OPEN, and the start-up at slow_cold with code +31
-from make crossings. The configurations of the core, the bank and the start-up end in
+have no configuration until the top cell is drawn, and one case that ngspice cannot
+simulate, with a reason that starts with 'tool:': range_switch_slow_edges, which makes the
+macro's configuration end in SIGNOFF OPEN. The configurations of the core, the bank and the start-up end in
 SIGNOFF PASS.
 
 On a fresh machine of this kind two commands do all the set-up:
