@@ -133,13 +133,22 @@ class Strip:
         pcell(self.kind, x + self.length, y, rotation=90, w=f"{self.height:g}u", l=f"{self.length:g}u")
 
 
-# taps between devices and at both ends, for the latch-up rules
-def tapped(kind, devices):
-    net, height = ("vdd" if kind == "ntap1" else "vss"), max(device.finger_width for device in devices)
+# taps between groups of devices and at both ends, for the latch-up rules
+def grouped(kind, groups, height):
+    net = "vdd" if kind == "ntap1" else "vss"
     items = [Tap(kind, net, height)]
-    for device in devices:
-        items += [device, Tap(kind, net, height)]
+    for group in groups:
+        items += group + [Tap(kind, net, height)]
     return items
+
+
+# a tap beside every device
+def tapped(kind, devices):
+    return grouped(kind, [[device] for device in devices], max(device.finger_width for device in devices))
+
+
+def extent(row, gap):
+    return sum(item.width + gap for item in row)
 
 
 def placed(stub, x, y):
@@ -179,7 +188,7 @@ class Channels:
         self.floors, self.bases = [], []
 
     def row_width(self, index):
-        return sum(item.width + self.gap for item in self.rows[index])
+        return extent(self.rows[index], self.gap)
 
     def place(self, y):
         """Draws the rows from y up, and returns the top of the last channel."""

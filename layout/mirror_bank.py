@@ -2,8 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (CLEAR, CONT, M1, M2, NWELL, POLY, PSD, Channels, Mos, Stub, Tap, contacts, label, nmos,  # noqa: E402
-                  pcell, pmos, rect, square, start, via1)
+from draw import (CLEAR, CONT, M1, M2, NWELL, POLY, PSD, Channels, Mos, Stub, contacts, extent, grouped,  # noqa: E402
+                  label, nmos, pcell, pmos, rect, square, start, via1)
 
 layout, bank = start("mirror_bank")
 
@@ -187,18 +187,6 @@ def clear_of(row, taken, up, x=0.0):
     return moved
 
 
-def extent(row):
-    return sum(item.width + GAP for item in row)
-
-
-def grouped(kind, groups, height):
-    net = "vdd" if kind == "ntap1" else "vss"
-    items = [Tap(kind, net, height)]
-    for group in groups:
-        items += group + [Tap(kind, net, height)]
-    return items
-
-
 # reference and sinks: 1.75/200 fingers in the order r 1 2 3 4 4 3 2 1 r, so that every
 # device's centroid is the row's centre, with a dummy at each end
 reference = ("vss", "reference", 1.75)
@@ -282,10 +270,10 @@ first, last = placed_x(lower, cascade[0]), placed_x(lower, cascade[-1]) + cascad
 rect(M1, first + 0.5, bases[1] + 24.25, last - 0.5, bases[1] + 24.51)
 
 # n-wells reaching past the taps, which the deck needs to merge its nBuLay with theirs
-copy_x = extent(lower) - GAP - copy_stack.width
+copy_x = extent(lower, GAP) - GAP - copy_stack.width
 rect(NWELL, copy_x - 1.2, bases[1] - 1.2, copy_x + copy_stack.width + 1.2, bases[1] + copy_stack.height + 1.2)
 unit_height = max(item.height for item in unit_row)
-rect(NWELL, -1.2, bases[2] - 1.2, extent(upper[:len(unit_row)]) - GAP + 1.2, bases[2] + unit_height + 1.2)
+rect(NWELL, -1.2, bases[2] - 1.2, extent(upper[:len(unit_row)], GAP) - GAP + 1.2, bases[2] + unit_height + 1.2)
 
 tracks, trunks = channels.route(PORTS)
 
