@@ -503,9 +503,10 @@ netlist. All three ended in SIGNOFF PASS.
      - at most 0.2 nA
      - 0.0065 nA (fast_hot)
 
-Fed with 20 nA, the bank's output 1 carries 19.53 nA at tt, 19.72 nA at slow_cold and
-18.86 nA at fast_hot, where the five 3.5/200 gates on vbn draw their leakage from the
-reference's copy (I_gn in the error model).
+Fed with 20 nA in the same run (bank bench, the extracted bank alone), the bank's output 1
+carries 19.53 nA at tt, 19.72 nA at slow_cold and 18.86 nA at fast_hot, where the five
+3.5/200 gates on vbn draw their leakage from the reference's copy (I_gn in the error
+model).
 
 .. list-table::
    :header-rows: 1
@@ -867,14 +868,16 @@ Planted faults are applied to a copy of the project by signoff, and each was cau
      - unit lengths differ in LVS, step 4.96% at fast_hot
 
 Machines of this kind differ in speed by up to two times, so the cost of a change is judged
-by its ratio to the landed commit's, run side by side on one machine. The .ci/run of a clean
-clone of commit 218b559 and that of the landed commit e2ca517 were started together on one
-machine with 8 cores. They took 155.7 and 142.3 CPU-minutes by the runtime record (157.3
-and 143.8 under /usr/bin/time), a ratio of 1.09, and 42.0 and 39.1 minutes each while
-sharing the cores (doc/cpu_time.rst gives each configuration). The configurations of the
-bank and the start-up add 2.0 CPU-minutes, and the extracted bank and start-up raise the
-macro's own run from 140.3 to 151.7 CPU-minutes. The landed commit runs the benches of
+by its ratio to the landed commit's, run side by side on one machine. The .ci/run of a
+clean clone of commit 218b559 and that of the landed commit e2ca517 were started together
+on one machine with 8 cores. They took 155.7 and 142.3 CPU-minutes by the runtime record
+(157.3 and 143.8 under /usr/bin/time), a ratio of 1.09, and 42.0 and 39.1 minutes each
+while sharing the cores (doc/cpu_time.rst gives each configuration). The configurations of
+the bank and the start-up add 2.0 CPU-minutes, and the extracted bank and start-up raise
+the macro's own run from 140.3 to 151.7 CPU-minutes. The landed commit runs the benches of
 89a4d21, which took 1.10 times the CPU time of 5d85e1b beside it, and the review's own
 clean-clone run of 5d85e1b took 93.1 CPU-minutes and 16.7 minutes, so at these ratios this
 commit would take about 112 CPU-minutes and 18 minutes on the review's machine, an estimate
-inside the budget of 150 CPU-minutes and 30 minutes until that run is made.
+inside the budget of 150 CPU-minutes and 30 minutes until that run is made. Alone on
+another machine with 8 cores, the .ci/run of a clean clone of commit e3a9d4d, whose benches
+are those of 218b559, took 19.5 minutes and 115.1 CPU-minutes under /usr/bin/time.

@@ -200,14 +200,14 @@ samples are another draw of the same 30 seeds: mismatch_out2 to out4 read 0.42, 
 0.47% against 0.48, 0.48 and 0.39%. Every other row moved by under 0.3 percentage point,
 3 us, 1.5 mV or 0.1 nA.
 
-With the trim and range pins on plain 100 ns edges, ngspice 45 stops the range bench with
-a timestep too small at every corner. The node that it names, t32, is only the first node
-of the matrix: every node is NaN on each retry, because after a rejected time step ngspice
-gives its OSDI devices (every MOS and rhigh of the kit) the last, diverged Newton iterate
-instead of the last accepted solution. The routed decoder and the trim string alone stop
-the same way, with no core, bank or extraction, and the floating bar bodies of the core's
-extraction, which Magic's rules make for every rhigh bar, only move the point where it
-happens. The row stays open with a 'tool:' reason, and the same edges written in 1 ns
+With the trim and range pins on plain 100 ns edges, ngspice 45 stops the range bench with a
+timestep too small at every sign-off corner. The node that it names, t32, is only the first
+node of the matrix: every node is NaN on each retry, because after a rejected time step
+ngspice gives its OSDI devices (every MOS and rhigh of the kit) the last, diverged Newton
+iterate instead of the last accepted solution. The routed decoder and the trim string alone
+stop the same way, with no core, bank or extraction, and the floating bar bodies of the
+core's extraction, which Magic's rules make for every rhigh bar, only move the point where
+it happens. The row stays open with a 'tool:' reason, and the same edges written in 1 ns
 pieces stand in (Design failures, "Slow pin edges stop ngspice").
 
 The kit draws the rhigh mismatch deviations with a mean of one standard deviation, so the
@@ -237,9 +237,10 @@ schematics by its deck and the decoder's routed netlist (bench startup).
 | extracted wiring | | 1097 fF | 1580 fF | 42 fF |
 | area | | 29,338 um2 | 31,884 um2 | 832 um2 |
 
-Fed with 20 nA, the bank's output 1 carries 19.53 nA at tt, 19.72 nA at slow_cold and
-18.86 nA at fast_hot, where the five 3.5/200 gates on vbn draw their leakage from the
-reference's copy; the model carries that term (I_gn).
+Fed with 20 nA in the same run (bank bench, the extracted bank alone), the bank's output 1
+carries 19.53 nA at tt, 19.72 nA at slow_cold and 18.86 nA at fast_hot, where the five
+3.5/200 gates on vbn draw their leakage from the reference's copy; the model carries that
+term (I_gn).
 
 `make crossings` at commit d5c46ad (Crossings) ran every block's bench, with the core, the
 bank and the start-up extracted and the decoder's routed netlist, at the four crossings with
@@ -263,7 +264,9 @@ CPU-minutes by the runtime record (CPU time), a ratio of 1.09, and 42.0 and 39.1
 while sharing the cores. The landed commit's benches are those of 89a4d21, which took 1.10
 times the CPU time of 5d85e1b beside it, so the review's clean-clone run of 5d85e1b (93.1
 CPU-minutes, 16.7 minutes) puts this commit at about 112 CPU-minutes and 18 minutes, inside
-the budget of 150 CPU-minutes and 30 minutes.
+the budget of 150 CPU-minutes and 30 minutes. Alone on another machine with 8 cores, the
+.ci/run of a clean clone of commit e3a9d4d, whose benches are those of 218b559, took 19.5
+minutes and 115.1 CPU-minutes under /usr/bin/time.
 
 ## Use
 
