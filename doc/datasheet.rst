@@ -164,7 +164,10 @@ A range change puts a short spike on the outputs. The bench reads output 1 again
 level at the edge over the first microsecond after each change, on the simulator's own time
 points. The peak is the largest excursion and the
 charge is the integral of the excursion over that microsecond. An integrator can judge it
-against the load's own capacitance: 4.5 fC moves 1 pF by 4.5 mV.
+against the load's own capacitance: 4.5 fC moves 1 pF by 4.5 mV. The spike was simulated
+with the core, the bank and the start-up extracted one by one (commit 218b559) and joined by
+the schematic top, not on the macro's own top-cell extraction, whose wiring changes it. The
+table is therefore no bound for the drawn macro, whose falling peak is higher.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +194,7 @@ against the load's own capacitance: 4.5 fC moves 1 pF by 4.5 mV.
      - -0.78 to -0.46
 
 Each range is the spread over the reset code, the trimmed code and the part read at 0 C
-(at slow_cold the first two, because that corner is itself at 0 C). On rising, output 1
-also swings below zero for a moment, to -5 to -10 nA at the trimmed code. With the bank
+(at slow_cold the first two, because that corner is itself at 0 C). With the bank
 simulated from its schematic (the landed commit e2ca517, run beside this one) the rising
 spike peaked at about 10 nA. With 100 ns edges the falling spike peaks at only 175 to
 348 nA with about the same charge, 3.2 to 4.4 fC (range_stepped_edges, below).

@@ -76,7 +76,8 @@ netlist). Going up it settles within 5% in 79 to 99 us, going down in 172 to 214
 because the bank's gate capacitance on vbn then discharges through the reference's own
 20 nA. On range_high falling, output 1 carries a spike of 0.39 to 1.04 uA peak and 3.3 to
 4.5 fC for well under a microsecond; on rising, one of 50 to 136 nA peak and -0.3 to
--0.8 fC (datasheet, Output range).
+-0.8 fC, with the blocks extracted one by one, not the drawn macro, whose falling peak is
+higher (datasheet, Output range).
 
 ## Layout
 
